@@ -1,0 +1,62 @@
+# ============================================================================
+# Makefile  build, simulate and sign off julquad
+# ============================================================================
+
+PDK_ROOT   ?= /opt/pdk
+PDK        := ihp-sg13g2
+PYTHON     ?= python3
+XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIGS    := $(wildcard signoff/*.toml)
+LIMITS     := $(wildcard signoff/*.limits.toml)
+
+CELLS      := bias transconductor quad lo_buffer tia_opamp cmfb
+NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+
+export PDK_ROOT PDK
+
+.PHONY: all sim test pytest signoff gm-block lo-crossing clean
+
+all: $(NETLISTS)
+
+# ----------------------------------------------------------------------------
+# Leaf cells
+# ----------------------------------------------------------------------------
+# xschem exits 1 with no netlist when HOME has no .xschem folder, and the
+# memory undo keeps parallel runs apart.
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(dir $@)) -N $(notdir $@) $< >$@.log 2>&1
+	@test -s $@ || { cat $@.log; echo "xschem wrote no netlist for $<"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+sim: all
+	signoff sim signoff/julquad.toml conversion --corner tt
+
+gm-block: all
+	signoff sim signoff/julquad.toml gm_block --corner tt
+
+lo-crossing: all
+	signoff sim signoff/julquad.toml lo_crossing --corner tt
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

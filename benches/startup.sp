@@ -1,0 +1,218 @@
+julquad start-up bench
+* ============================================================================
+* startup.sp  start-up and recovery of the TIA and transconductor bias
+* ============================================================================
+
+* case settings, changed by alterparam between runs
+.param ramp     = 1u
+.param clamp    = 0
+.param kick     = 0
+
+.param trelease = 5u
+.param tkick    = 10u
+.param tcase    = 20u
+.param tref     = {3*tcase}
+
+.csparam trelease={trelease}
+.csparam tkick={tkick}
+.csparam tcase={tcase}
+.csparam tref={tref}
+
+.include ../spice/julquad.spice
+
+xdut   rf_p rf_n lo_p lo_n if_p if_n ibias vdd 0 julquad
+
+* supply and reference, both rising from zero
+vdd    vdd 0 pwl(0 0 {ramp} {vdd})
+ibias  vdd ibias pwl(0 0 {ramp} 20u)
+
+* LO held, lo_p high
+rlop   vdd lo_p 50
+rlon   lo_n 0 50
+
+* RF port idle, 50 ohm a side
+vrf    rf_src 0 0
+rrfp   rf_src rf_p 50
+rrfn   rf_src rf_n 50
+
+* IF load
+rlp    if_p 0 10k
+clp    if_p 0 2p
+rln    if_n 0 10k
+cln    if_n 0 2p
+
+* Both IF outputs are held at vdd until trelease when clamp is 1.
+vhold  hold 0 pwl(0 {clamp} {trelease} {clamp} {trelease+10n} 0)
+shold_p vdd if_p hold 0 hold_switch
+shold_n vdd if_n hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+* Common-mode kick, a 2 ns current pulse into both virtual grounds. At
+* 0.17 mA it lifts their common mode by about 100 mV.
+ikick_p 0 xdut.vg_p pulse(0 {kick} {tkick} 1n 1n 2n)
+ikick_n 0 xdut.vg_n pulse(0 {kick} {tkick} 1n 1n 2n)
+
+.control
+
+* ----------------------------------------------------------------------------
+* Design ranges of a healthy operating point
+* ----------------------------------------------------------------------------
+* op-amp tail 220 to 880 uA (0.5 to 2 times 440 uA), TIA input common mode
+* 0.2 to 0.4 V, TIA output common mode 0.4 to 0.8 V
+let tail_min   = 220e-6
+let tail_max   = 880e-6
+let in_cm_min  = 0.2
+let in_cm_max  = 0.4
+let out_cm_min = 0.4
+let out_cm_max = 0.8
+
+* ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
+* The transconductor operating point is the end of a 1 us ramp run three
+* cases long. It is trusted only when no watched node has moved by more than
+* 0.1 mV over the run's last third. No operating-point analysis is used,
+* because one that fails falls back to a pseudo-transient without notice.
+alterparam ramp = 1u
+alterparam clamp = 0
+alterparam kick = 0
+reset
+save v(xdut.vg_p) v(xdut.vg_n) v(if_p) v(if_n) v(xdut.gm_p) v(xdut.gm_n) v(xdut.vref)
+tran 10n $&tref 0 50n
+
+let t_late    = 2*tref/3
+let gm_p_late = -1
+let gm_n_late = -1
+let cm_late   = -1
+let gm_p_op   = -1
+let gm_n_op   = -1
+let cm_op     = -1
+meas tran gm_p_late find v(xdut.gm_p) at=$&t_late
+meas tran gm_n_late find v(xdut.gm_n) at=$&t_late
+meas tran cm_late   find v(xdut.vg_p) at=$&t_late
+meas tran gm_p_op   find v(xdut.gm_p) at=$&tref
+meas tran gm_n_op   find v(xdut.gm_n) at=$&tref
+meas tran cm_op     find v(xdut.vg_p) at=$&tref
+let drift = max(abs(gm_p_op - gm_p_late), abs(gm_n_op - gm_n_late))
+let drift = max(drift, abs(cm_op - cm_late))
+if (gm_p_op < 0) | (gm_n_op < 0) | (cm_op < 0) | (drift > 0.1m)
+  echo "FAIL: the reference run has not settled, drift $&drift V"
+  quit 1
+end
+echo "gm_op_v_p = $&gm_p_op"
+echo "gm_op_v_n = $&gm_n_op"
+
+* Values that outlive this run's plot are kept as variables.
+set gm_p_op = "$&gm_p_op"
+set gm_n_op = "$&gm_n_op"
+set tail_min = "$&tail_min"
+set tail_max = "$&tail_max"
+set in_cm_min = "$&in_cm_min"
+set in_cm_max = "$&in_cm_max"
+set out_cm_min = "$&out_cm_min"
+set out_cm_max = "$&out_cm_max"
+
+* ----------------------------------------------------------------------------
+* Cases
+* ----------------------------------------------------------------------------
+* 1 supply ramp of 10 ns, 2 supply ramp of 1 us, 3 outputs held at vdd
+* until trelease, 4 common-mode kick at tkick
+set cm_worst = 0
+set gm_worst = 0
+foreach case 1 2 3 4
+  alterparam ramp = 1u
+  alterparam clamp = 0
+  alterparam kick = 0
+  if $case = 1
+    alterparam ramp = 10n
+  end
+  if $case = 3
+    alterparam clamp = 1
+  end
+  if $case = 4
+    alterparam kick = 0.17m
+  end
+  reset
+  save v(xdut.vg_p) v(xdut.vg_n) v(if_p) v(if_n) v(xdut.gm_p) v(xdut.gm_n) v(xdut.vref) v(vdd)
+  * tail current from the schematic device, as in the loop bench
+  save @n.xdut.xamp.xmtail.nsg13_lv_pmos[ids]
+  tran 10n $&tcase 0 50n
+
+  let in_cm  = (v(xdut.vg_p) + v(xdut.vg_n))/2
+  let out_cm = (v(if_p) + v(if_n))/2
+  let tail_a = @n.xdut.xamp.xmtail.nsg13_lv_pmos[ids]
+  let in_end   = -1
+  let out_end  = -1
+  let tail_end = -1
+  let vref_end = -1
+  let gm_p_end = -1
+  let gm_n_end = -1
+  meas tran in_end   find in_cm             at=$&tcase
+  meas tran out_end  find out_cm            at=$&tcase
+  meas tran tail_end find tail_a            at=$&tcase
+  meas tran vref_end find v(xdut.vref)      at=$&tcase
+  meas tran gm_p_end find v(xdut.gm_p)      at=$&tcase
+  meas tran gm_n_end find v(xdut.gm_n)      at=$&tcase
+  if (in_end < 0) | (out_end < 0) | (tail_end < 0) | (vref_end < 0) | (gm_p_end < 0) | (gm_n_end < 0)
+    echo "FAIL: case $case left no end values"
+    quit 1
+  end
+
+  let tail_current_ua = tail_end*1e6
+  echo "tail_current_ua = $&tail_current_ua"
+  echo "input_cm_v = $&in_end"
+  echo "output_cm_v = $&out_end"
+  if (tail_end < $tail_min) | (tail_end > $tail_max)
+    echo "FAIL: case $case ends with the op-amp tail current outside 220 to 880 uA"
+    quit 1
+  end
+  if (in_end < $in_cm_min) | (in_end > $in_cm_max)
+    echo "FAIL: case $case ends with the TIA input common mode outside 0.2 to 0.4 V"
+    quit 1
+  end
+  if (out_end < $out_cm_min) | (out_end > $out_cm_max)
+    echo "FAIL: case $case ends with the TIA output common mode outside 0.4 to 0.8 V"
+    quit 1
+  end
+
+  if $case = 3
+    let out_held = -1
+    let vdd_held = -1
+    let t_held = trelease - 0.1u
+    meas tran out_held find out_cm at=$&t_held
+    meas tran vdd_held find v(vdd) at=$&t_held
+    echo "held_output_v = $&out_held"
+    if out_held < vdd_held - 0.05
+      echo "FAIL: the IF outputs were not held at vdd"
+      quit 1
+    end
+  end
+  if $case = 4
+    let cm_before = -1
+    let cm_peak   = -1
+    let t_before = tkick - 0.1u
+    let t_after  = tkick + 1u
+    meas tran cm_before find in_cm at=$&t_before
+    meas tran cm_peak max in_cm from=$&tkick to=$&t_after
+    let kick_mv = 1000*(cm_peak - cm_before)
+    echo "kick_mv = $&kick_mv"
+    if (cm_before < 0) | (kick_mv < 80)
+      echo "FAIL: the common-mode kick reached only $&kick_mv mV"
+      quit 1
+    end
+  end
+
+  let cm_case = 1000*abs(in_end - vref_end)
+  let gm_case = 1000*max(abs(gm_p_end - $gm_p_op), abs(gm_n_end - $gm_n_op))
+  echo "case $case: input cm error $&cm_case mV, transconductor error $&gm_case mV"
+  let worst = max($cm_worst, cm_case)
+  set cm_worst = "$&worst"
+  let worst = max($gm_worst, gm_case)
+  set gm_worst = "$&worst"
+end
+
+echo "cm_error_mv = $cm_worst"
+echo "gm_error_mv = $gm_worst"
+.endc
+
+.end

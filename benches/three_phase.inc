@@ -1,0 +1,71 @@
+* ============================================================================
+* three_phase.inc  mixer, sources and the three-phase transient
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Settings
+* ----------------------------------------------------------------------------
+.param flo      = 2.4e9
+.param rfamp    = 20m
+.param tinit    = 150n
+.param tstep    = 170n
+.param tsettle  = 145n
+.param periods  = 48
+.param order    = 1
+.param tramp    = 50p
+.param rside    = 1k
+.param tstop    = {tinit + 2*tstep + tsettle + periods/flo + 1n}
+
+.csparam flo={flo}
+.csparam tinit={tinit}
+.csparam tstep={tstep}
+.csparam tsettle={tsettle}
+.csparam periods={periods}
+.csparam order={order}
+.csparam rfamp={rfamp}
+.csparam rside={rside}
+.csparam tstop={tstop}
+
+* ----------------------------------------------------------------------------
+* Mixer and RF source
+* ----------------------------------------------------------------------------
+* The LO runs, and lo_p starts high, so the operating point of an AC analysis
+* holds the LO in that phase.
+.param lo_run   = 1
+.param lo_phase = 1
+.include mixer.inc
+
+* RF at fLO; the phase steps by order*120 deg at tinit+tstep and
+* tinit+2*tstep, each over tramp
+brfp   rf_p_src 0 v = 0.5*rfamp*cos(2*pi*flo*time + order*2.0943951*(min(max((time-tinit-tstep)/tramp,0),1) + min(max((time-tinit-2*tstep)/tramp,0),1)))
+brfn   rf_n_src 0 v = -0.5*rfamp*cos(2*pi*flo*time + order*2.0943951*(min(max((time-tinit-tstep)/tramp,0),1) + min(max((time-tinit-2*tstep)/tramp,0),1)))
+
+* Held-LO drive at the coupling-capacitor nodes, open during the transient.
+* rside is the running quad's switched-capacitor resistance on each side,
+* 1/(2 fLO C) with about 0.2 pF on each Cc node.
+isig   xdut.cc_n xdut.cc_p dc 0 ac 1
+rsc    xdut.cc_p xdut.cc_n 1e12
+
+.include ranges.inc
+
+.control
+save v(if_p) v(if_n) v(rf_p) v(rf_n)
+tran 2p $&tstop 0 4p
+let if_diff = v(if_p) - v(if_n)
+let rf_diff = v(rf_p) - v(rf_n)
+set wr_singlescale
+set wr_vecnames
+wrdata three_phase.dat if_diff rf_diff
+
+let step1 = tinit + tstep
+let step2 = tinit + 2*tstep
+let rfmv = rfamp*1000
+echo "three_phase_lo_hz = $&flo"
+echo "three_phase_step0_s = $&tinit"
+echo "three_phase_step1_s = $&step1"
+echo "three_phase_step2_s = $&step2"
+echo "three_phase_settle_s = $&tsettle"
+echo "three_phase_periods = $&periods"
+echo "three_phase_order = $&order"
+echo "rf_source_mv = $&rfmv"
+.endcontrol

@@ -1,0 +1,114 @@
+.. ===========================================================================
+.. design_review.rst  findings of the plan reviews and their cover
+.. ===========================================================================
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was reviewed twice before design work by reviewers who had no part
+in it. They worked concrete cases by hand and reported only faults they could
+show. The table below gives each finding with its failing case, its severity,
+the fix taken and the test or run that covers it. Serious findings carry an S.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A tied-gate inverter's current and gm follow vdd - VTN - abs(VTP). At
+       slow_cold the overdrive sum falls to about 0.15 V, gm falls from 12 to
+       about 5 mS and conversion gain to about 16.5 dB.
+     - serious
+     - Split gates, each with its own Cin. The NMOS gate is mirrored from the
+       reference through a large rppd and the PMOS gate is self-biased from
+       the output through Rb.
+     - gm_block bench (gm and current per side), conversion_gain at
+       slow_cold, startup_gm, supply_current
+   * - S2
+     - The model's RF-side transconductance from a short-circuit sweep misses
+       the current lost to the inverter's own output and the Cin division,
+       0.9 to 2.3 dB against a 1 dB agreement limit.
+     - serious
+     - a1 and a3 are the current delivered through Cc into the held quad with
+       the TIA input capacitor in place, against the RF pin voltage.
+     - model_agreement, and a model unit test with a known output impedance
+       (the model is not built yet and stands in the pending list)
+   * - S3
+     - With the output common mode at vdd/2 and fixed sinks, the TIA input
+       sits near 0.21 V at slow_cold. A start-up overshoot can cut the PMOS
+       pair off and pin the outputs at vdd, where the offset bench reads
+       nearly zero.
+     - serious
+     - The CMFB senses the TIA inputs and holds them at a 0.3 V reference
+       through the second-stage pull-ups, and its whole current turns the
+       pull-ups down when its sense devices are cut off. Every held-LO bench
+       range-checks the tail current and both common modes.
+     - startup bench (10 ns and 1 us ramps, outputs started at vdd, 100 mV
+       common-mode kick), range checks in the held-LO benches
+   * - 4
+     - Held-LO benches see a high source impedance, while the running quad
+       shunts each TIA input with about 1 kohm. The op-amp's noise and offset
+       gain is then 4 to 9, and the rising TIA input impedance costs 0.5 to
+       0.9 dB at 3 MHz.
+     - moderate
+     - Held-LO AC benches drive the Cc nodes through the switched-capacitor
+       resistance, and the current bench prints the running offset.
+     - if_response and conversion benches, tone_gain against conversion_gain
+       at tt
+   * - 5
+     - The switch turn-on voltage is 64 to 81% of vdd over corners, so a
+       buffer skew set at tt leaves every switch off for part of each edge at
+       slow_cold.
+     - moderate
+     - The LO phases cross at least 50 mV above the switch turn-on voltage at
+       every corner and crossing.
+     - lo_crossing bench (crossing less turn-on voltage)
+   * - 6
+     - The noise budget left out the op-amp's running noise gain, which makes
+       its share about 2 nV/rtHz and the total up to 4.7 nV/rtHz.
+     - moderate
+     - Input devices of at least 4 mS each and a 3.0 nV/rtHz budget with the
+       op-amp at its running gain.
+     - input_noise from the model (not built yet, pending)
+   * - 7
+     - At a 0.21 V input common mode the level-shift sinks needed gm/ID near
+       12, which gave about 5 mV of offset sigma.
+     - moderate
+     - The input common mode is held at 0.3 V and the sinks have WL of
+       80 um2 or more.
+     - if_offset over its seeds
+   * - 8
+     - The RF pins see about 0.86 of the source voltage, so a gain divided by
+       the source amplitude reads 1.3 dB low.
+     - moderate
+     - The three-phase routine fits the RF pin amplitude over the same LO
+       periods and divides by it.
+     - routine test with a known pin-to-source ratio, the conversion bench's
+       printed pin_to_source
+   * - 9
+     - Planted faults rerun rows at every corner, so CI could take 22 to
+       60 minutes on 8 cores.
+     - minor
+     - Circuit faults aim at benches that take seconds, and the conversion
+       runs as one transient with the RF phase stepped twice.
+     - wall time of the CI run
+   * - R1
+     - The TIA's third-order term taken from a static transfer sweep sees the
+       op-amp's DC loop gain (about 500), while in band at 3 MHz the loop gain
+       with the running noise gain is near 5. The sweep then overstates the
+       TIA's IIP3 by about 20 dB, and the model could pass at -7 dBm where the
+       circuit gives about -13 dBm.
+     - serious
+     - The model fits the TIA's third-order term from a two-tone transient of
+       the TIA alone, with IM3 products near 3 MHz, the running quad's
+       equivalent resistance at its inputs and the full IF load, at each
+       corner.
+     - iip3 from the model (not built yet, pending)

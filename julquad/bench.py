@@ -1,0 +1,128 @@
+# ============================================================================
+# bench.py  figures of the transient benches
+# ============================================================================
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from julquad import threephase
+from julquad.records import RecordError, dbm_into, phasor, read_figures, read_wrdata
+
+SOURCE_OHMS = 100.0
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RecordError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ----------------------------------------------------------------------------
+# Three-phase conversion
+# ----------------------------------------------------------------------------
+
+THREE_PHASE = ["three_phase_lo_hz", "three_phase_step0_s", "three_phase_step1_s",
+               "three_phase_step2_s", "three_phase_settle_s", "three_phase_periods",
+               "three_phase_order", "rf_source_mv", "if_ratio_db"]
+
+
+def three_phase_gain(folder):
+    settings = read_figures(folder / "run.log", THREE_PHASE)
+    record = read_wrdata(folder / "three_phase.dat")
+    for column in ("if_diff", "rf_diff"):
+        if column not in record:
+            raise RecordError(f"three_phase.dat has no column {column}")
+    periods = settings["three_phase_periods"]
+    if periods != int(periods):
+        raise RecordError("three_phase_periods is not a whole number")
+    result = threephase.fit(
+        record["time"], record["if_diff"], record["rf_diff"],
+        f_lo=settings["three_phase_lo_hz"],
+        step_starts=[settings[f"three_phase_step{index}_s"] for index in range(3)],
+        settle=settings["three_phase_settle_s"],
+        periods=int(periods),
+        order=int(settings["three_phase_order"]))
+
+    say("if_amplitude_mv", 1e3 * result.amplitude)
+    say("if_offset_running_mv", 1e3 * result.offset)
+    say("pin_amplitude_mv", 1e3 * result.pin_amplitude)
+    say("pin_to_source", 1e3 * result.pin_amplitude / settings["rf_source_mv"])
+    say("pin_leak_mv", 1e3 * result.pin_leak)
+    say("dc_gain_db", result.gain_db)
+    return result.gain_db + settings["if_ratio_db"]
+
+
+def conversion(folder):
+    say("gain_db", three_phase_gain(folder))
+
+
+def supply(folder):
+    gain_db = three_phase_gain(folder)
+    ripple_db = read_figures(folder / "run.log", ["ripple_gain_db"])["ripple_gain_db"]
+    say("conversion_1mhz_db", gain_db)
+    say("rejection_db", gain_db - ripple_db)
+
+
+# ----------------------------------------------------------------------------
+# Tone and leakage
+# ----------------------------------------------------------------------------
+
+def tone(folder):
+    settings = read_figures(folder / "run.log", ["tone_rf_hz", "tone_if_hz", "tone_start_s",
+                                                 "tone_periods"])
+    record = read_wrdata(folder / "tone.dat")
+    f_rf, f_if = settings["tone_rf_hz"], settings["tone_if_hz"]
+    periods = settings["tone_periods"]
+    rf_periods = periods * f_rf / f_if
+    if periods != int(periods) or abs(rf_periods - round(rf_periods)) > 1e-6:
+        raise RecordError("the tone window is not a whole number of IF and RF periods")
+    start = settings["tone_start_s"]
+    if_amplitude = abs(phasor(record["time"], record["if_diff"], f_if, start, int(periods)))
+    pin_amplitude = abs(phasor(record["time"], record["rf_diff"], f_rf, start,
+                               int(round(rf_periods))))
+    say("if_amplitude_mv", 1e3 * if_amplitude)
+    say("pin_amplitude_mv", 1e3 * pin_amplitude)
+    say("gain_db", 20.0 * math.log10(if_amplitude / pin_amplitude))
+
+
+def leakage(folder):
+    settings = read_figures(folder / "run.log", ["leak_lo_hz", "leak_start_s", "leak_periods"])
+    record = read_wrdata(folder / "leakage.dat")
+    periods = settings["leak_periods"]
+    if periods != int(periods):
+        raise RecordError("leak_periods is not a whole number")
+    amplitude = abs(phasor(record["time"], record["rf_diff"], settings["leak_lo_hz"],
+                           settings["leak_start_s"], int(periods)))
+    say("lo_dbm", dbm_into(amplitude, SOURCE_OHMS))
+
+
+# ----------------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------------
+
+FIGURES = {"conversion": conversion, "supply": supply, "tone": tone, "leakage": leakage}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of a julquad transient bench")
+    parser.add_argument("bench", choices=sorted(FIGURES))
+    parser.add_argument("--folder", type=Path, help="run folder (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    try:
+        FIGURES[arguments.bench](arguments.folder or run_folder())
+    except RecordError as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

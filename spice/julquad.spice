@@ -1,0 +1,59 @@
+* ============================================================================
+* julquad.spice  top level of the julquad receive mixer
+* ============================================================================
+
+.subckt julquad rf_p rf_n lo_p lo_n if_p if_n ibias vdd vss
+
+* ----------------------------------------------------------------------------
+* Bias and transconductor
+* ----------------------------------------------------------------------------
+xbias   ibias ib_gm ib_amp_p ib_amp_n ib_cmfb vref vdd vss  bias
+xgm     rf_p rf_n gm_p gm_n ib_gm vdd vss                  transconductor
+
+* coupling capacitors, 3 pF (22 ohm at 2.4 GHz)
+xccp    gm_p cc_p  cap_cmim w=44.7u l=44.7u m=1
+xccn    gm_n cc_n  cap_cmim w=44.7u l=44.7u m=1
+
+* ----------------------------------------------------------------------------
+* LO buffers and quad
+* ----------------------------------------------------------------------------
+* Each buffer inverts, so the lo_p pin drives the gates of the crossed pair.
+xlobp   lo_p lo_x vdd vss                                   lo_buffer
+xlobn   lo_n lo_d vdd vss                                   lo_buffer
+xquad   cc_p cc_n lo_d lo_x vg_p vg_n vss                   quad
+
+* ----------------------------------------------------------------------------
+* TIA
+* ----------------------------------------------------------------------------
+xamp    vg_p vg_n amp_p amp_n cmc ib_amp_p ib_amp_n vdd vss tia_opamp
+xcmfb   vg_p vg_n vref cmc ib_cmfb vdd vss                  cmfb
+
+* Zero-volt test points at which the loop bench breaks both TIA loops. They
+* are plain wires in every other bench.
+vloop_p amp_p if_p 0
+vloop_n amp_n if_n 0
+
+* feedback, Rf 2.7 kohm and Cf 5 pF for a pole near 12 MHz
+xrfp    vg_p if_n vss  rppd w=1u l=10.2u b=0 m=1
+xrfn    vg_n if_p vss  rppd w=1u l=10.2u b=0 m=1
+xcfp    vg_p if_n      cap_cmim w=57.6u l=57.6u m=1
+xcfn    vg_n if_p      cap_cmim w=57.6u l=57.6u m=1
+
+* input capacitor, 10 pF, takes the currents at 2 fLO and above
+xcin    vg_p vg_n      cap_cmim w=81.6u l=81.6u m=1
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* Until the core is drawn, each long net carries the kit's parasitic
+* capacitor to vss.
+xwlod   lo_d vss  cparasitic c=30f
+xwlox   lo_x vss  cparasitic c=30f
+xwccp   cc_p vss  cparasitic c=15f
+xwccn   cc_n vss  cparasitic c=15f
+xwvgp   vg_p vss  cparasitic c=20f
+xwvgn   vg_n vss  cparasitic c=20f
+xwifp   if_p vss  cparasitic c=20f
+xwifn   if_n vss  cparasitic c=20f
+
+.ends julquad
