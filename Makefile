@@ -4,7 +4,8 @@
 
 PDK_ROOT   ?= /opt/pdk
 PDK        := ihp-sg13g2
-PYTHON     ?= python3
+VENV       ?= $(HOME)/.cache/julquad/venv
+PYTHON     := $(VENV)/bin/python
 XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIGS    := $(wildcard signoff/*.toml)
 LIMITS     := $(wildcard signoff/*.limits.toml)
@@ -14,9 +15,24 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
 export PDK_ROOT PDK
 
-.PHONY: all sim test pytest signoff gm-block lo-crossing clean
+# Bench post scripts run as python3 under signoff, so the environment's
+# interpreter goes first on the path.
+export PATH := $(VENV)/bin:$(PATH)
+
+.PHONY: all setup sim test pytest signoff gm-block lo-crossing clean
 
 all: $(NETLISTS)
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -35,13 +51,13 @@ build/xschem/%.spice: xschem/%.sch
 # Simulation
 # ----------------------------------------------------------------------------
 
-sim: all
+sim: all setup
 	signoff sim signoff/julquad.toml conversion --corner tt
 
-gm-block: all
+gm-block: all setup
 	signoff sim signoff/julquad.toml gm_block --corner tt
 
-lo-crossing: all
+lo-crossing: all setup
 	signoff sim signoff/julquad.toml lo_crossing --corner tt
 
 # ----------------------------------------------------------------------------
@@ -50,10 +66,10 @@ lo-crossing: all
 
 test: pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all setup
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

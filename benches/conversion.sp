@@ -4,11 +4,10 @@ julquad three-phase conversion bench
 * ============================================================================
 
 .include three_phase.inc
+.include quad_resistance.inc
 
 .control
 * held-LO IF response, 3 MHz against 10 kHz
-let rdiff = 2*rside
-alter rsc = $&rdiff
 ac dec 20 10k 10meg
 let hif = db(v(if_p) - v(if_n))
 meas ac h_low find hif at=10e3

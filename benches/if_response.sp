@@ -7,20 +7,18 @@ julquad IF response bench
 .param lo_run   = 0
 .param lo_phase = 1
 
-* rside is the running quad's switched-capacitor resistance on each side,
-* 1/(2 fLO C) with about 0.2 pF on each Cc node
-.param rside    = 1k
-
 .include mixer.inc
 
 vrfp   rf_p_src 0 0
 vrfn   rf_n_src 0 0
 
-* Norton drive across the coupling-capacitor nodes
-isig   xdut.cc_n xdut.cc_p dc 0 ac 1
-rsc    xdut.cc_p xdut.cc_n {2*rside}
+* Norton drive across the coupling-capacitor nodes, its resistance set to
+* the running quad's
+isig   xdut.xrf.cc_n xdut.xrf.cc_p dc 0 ac 1
+rsc    xdut.xrf.cc_p xdut.xrf.cc_n 1e12
 
 .include ranges.inc
+.include quad_resistance.inc
 
 .control
 save v(if_p) v(if_n)

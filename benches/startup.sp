@@ -77,7 +77,7 @@ alterparam ramp = 1u
 alterparam clamp = 0
 alterparam kick = 0
 reset
-save v(xdut.vg_p) v(xdut.vg_n) v(if_p) v(if_n) v(xdut.gm_p) v(xdut.gm_n) v(xdut.vref)
+save v(xdut.vg_p) v(xdut.vg_n) v(if_p) v(if_n) v(xdut.xrf.gm_p) v(xdut.xrf.gm_n) v(xdut.vref)
 tran 10n $&tref 0 50n
 
 let t_late    = 2*tref/3
@@ -87,11 +87,11 @@ let cm_late   = -1
 let gm_p_op   = -1
 let gm_n_op   = -1
 let cm_op     = -1
-meas tran gm_p_late find v(xdut.gm_p) at=$&t_late
-meas tran gm_n_late find v(xdut.gm_n) at=$&t_late
+meas tran gm_p_late find v(xdut.xrf.gm_p) at=$&t_late
+meas tran gm_n_late find v(xdut.xrf.gm_n) at=$&t_late
 meas tran cm_late   find v(xdut.vg_p) at=$&t_late
-meas tran gm_p_op   find v(xdut.gm_p) at=$&tref
-meas tran gm_n_op   find v(xdut.gm_n) at=$&tref
+meas tran gm_p_op   find v(xdut.xrf.gm_p) at=$&tref
+meas tran gm_n_op   find v(xdut.xrf.gm_n) at=$&tref
 meas tran cm_op     find v(xdut.vg_p) at=$&tref
 let drift = max(abs(gm_p_op - gm_p_late), abs(gm_n_op - gm_n_late))
 let drift = max(drift, abs(cm_op - cm_late))
@@ -133,7 +133,7 @@ foreach case 1 2 3 4
     alterparam kick = 0.17m
   end
   reset
-  save v(xdut.vg_p) v(xdut.vg_n) v(if_p) v(if_n) v(xdut.gm_p) v(xdut.gm_n) v(xdut.vref) v(vdd)
+  save v(xdut.vg_p) v(xdut.vg_n) v(if_p) v(if_n) v(xdut.xrf.gm_p) v(xdut.xrf.gm_n) v(xdut.vref) v(vdd)
   * tail current from the schematic device, as in the loop bench
   save @n.xdut.xamp.xmtail.nsg13_lv_pmos[ids]
   tran 10n $&tcase 0 50n
@@ -151,8 +151,8 @@ foreach case 1 2 3 4
   meas tran out_end  find out_cm            at=$&tcase
   meas tran tail_end find tail_a            at=$&tcase
   meas tran vref_end find v(xdut.vref)      at=$&tcase
-  meas tran gm_p_end find v(xdut.gm_p)      at=$&tcase
-  meas tran gm_n_end find v(xdut.gm_n)      at=$&tcase
+  meas tran gm_p_end find v(xdut.xrf.gm_p)      at=$&tcase
+  meas tran gm_n_end find v(xdut.xrf.gm_n)      at=$&tcase
   if (in_end < 0) | (out_end < 0) | (tail_end < 0) | (vref_end < 0) | (gm_p_end < 0) | (gm_n_end < 0)
     echo "FAIL: case $case left no end values"
     quit 1

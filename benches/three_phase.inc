@@ -13,7 +13,6 @@
 .param periods  = 48
 .param order    = 1
 .param tramp    = 50p
-.param rside    = 1k
 .param tstop    = {tinit + 2*tstep + tsettle + periods/flo + 1n}
 
 .csparam flo={flo}
@@ -23,7 +22,6 @@
 .csparam periods={periods}
 .csparam order={order}
 .csparam rfamp={rfamp}
-.csparam rside={rside}
 .csparam tstop={tstop}
 
 * ----------------------------------------------------------------------------
@@ -41,10 +39,10 @@ brfp   rf_p_src 0 v = 0.5*rfamp*cos(2*pi*flo*time + order*2.0943951*(min(max((ti
 brfn   rf_n_src 0 v = -0.5*rfamp*cos(2*pi*flo*time + order*2.0943951*(min(max((time-tinit-tstep)/tramp,0),1) + min(max((time-tinit-2*tstep)/tramp,0),1)))
 
 * Held-LO drive at the coupling-capacitor nodes, open during the transient.
-* rside is the running quad's switched-capacitor resistance on each side,
-* 1/(2 fLO C) with about 0.2 pF on each Cc node.
-isig   xdut.cc_n xdut.cc_p dc 0 ac 1
-rsc    xdut.cc_p xdut.cc_n 1e12
+* quad_resistance.inc sets rsc to the running quad's resistance before the AC
+* analyses.
+isig   xdut.xrf.cc_n xdut.xrf.cc_p dc 0 ac 1
+rsc    xdut.xrf.cc_p xdut.xrf.cc_n 1e12
 
 .include ranges.inc
 

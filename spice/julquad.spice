@@ -2,29 +2,40 @@
 * julquad.spice  top level of the julquad receive mixer
 * ============================================================================
 
-.subckt julquad rf_p rf_n lo_p lo_n if_p if_n ibias vdd vss
+* ----------------------------------------------------------------------------
+* RF side: transconductor, coupling capacitors, LO buffers and quad
+* ----------------------------------------------------------------------------
+* Kept as its own level so that benches can run a replica of the RF side
+* against held TIA inputs.
 
-* ----------------------------------------------------------------------------
-* Bias and transconductor
-* ----------------------------------------------------------------------------
-xbias   ibias ib_gm ib_amp_p ib_amp_n ib_cmfb vref vdd vss  bias
-xgm     rf_p rf_n gm_p gm_n ib_gm vdd vss                  transconductor
+.subckt julquad_rf rf_p rf_n lo_p lo_n vg_p vg_n ib_gm vdd vss
+xgm     rf_p rf_n gm_p gm_n ib_gm vdd vss                   transconductor
 
 * coupling capacitors, 3 pF (22 ohm at 2.4 GHz)
 xccp    gm_p cc_p  cap_cmim w=44.7u l=44.7u m=1
 xccn    gm_n cc_n  cap_cmim w=44.7u l=44.7u m=1
 
-* ----------------------------------------------------------------------------
-* LO buffers and quad
-* ----------------------------------------------------------------------------
 * Each buffer inverts, so the lo_p pin drives the gates of the crossed pair.
 xlobp   lo_p lo_x vdd vss                                   lo_buffer
 xlobn   lo_n lo_d vdd vss                                   lo_buffer
 xquad   cc_p cc_n lo_d lo_x vg_p vg_n vss                   quad
 
+* estimated wire loads until the core is drawn
+xwlod   lo_d vss  cparasitic c=30f
+xwlox   lo_x vss  cparasitic c=30f
+xwccp   cc_p vss  cparasitic c=15f
+xwccn   cc_n vss  cparasitic c=15f
+.ends julquad_rf
+
 * ----------------------------------------------------------------------------
+* Mixer
+* ----------------------------------------------------------------------------
+
+.subckt julquad rf_p rf_n lo_p lo_n if_p if_n ibias vdd vss
+xbias   ibias ib_gm ib_amp_p ib_amp_n ib_cmfb vref vdd vss  bias
+xrf     rf_p rf_n lo_p lo_n vg_p vg_n ib_gm vdd vss         julquad_rf
+
 * TIA
-* ----------------------------------------------------------------------------
 xamp    vg_p vg_n amp_p amp_n cmc ib_amp_p ib_amp_n vdd vss tia_opamp
 xcmfb   vg_p vg_n vref cmc ib_cmfb vdd vss                  cmfb
 
@@ -42,15 +53,7 @@ xcfn    vg_n if_p      cap_cmim w=57.6u l=57.6u m=1
 * input capacitor, 10 pF, takes the currents at 2 fLO and above
 xcin    vg_p vg_n      cap_cmim w=81.6u l=81.6u m=1
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-* Until the core is drawn, each long net carries the kit's parasitic
-* capacitor to vss.
-xwlod   lo_d vss  cparasitic c=30f
-xwlox   lo_x vss  cparasitic c=30f
-xwccp   cc_p vss  cparasitic c=15f
-xwccn   cc_n vss  cparasitic c=15f
+* estimated wire loads until the core is drawn
 xwvgp   vg_p vss  cparasitic c=20f
 xwvgn   vg_n vss  cparasitic c=20f
 xwifp   if_p vss  cparasitic c=20f
