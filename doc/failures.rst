@@ -5,8 +5,10 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. Figures come from the
-block benches named in each note, at the corner given.
+Each note gives what failed, its cause and the fix. Figures of a failed
+attempt come from the sizing runs of that block at the corner given. Figures
+of the design as it stands come from the sign-off run recorded in the
+README.
 
 1. Bias
 -------
@@ -47,3 +49,45 @@ block benches named in each note, at the corner given.
    A 0.5 um first-stage NMOS with a 4 um second-stage PMOS left the outputs
    stuck near vdd at slow_cold, because the weak devices could not swing
    within half an LO period. The early stages keep only moderate skew.
+
+4. TIA op-amp and CMFB
+----------------------
+
+4.1 Input pair too small for its gm
+   At the planned gate area of about 20 um2, a PMOS of L 1 um gave only
+   1.1 mS at W 40 um. The pair now runs in weak inversion at W 1200 um each
+   with a 440 uA tail, which gives 4.1 to 4.7 mS over the corners.
+
+4.2 Differential phase margin of 39 deg
+   A 0.94 pF Miller capacitor with a 1.6 kohm nulling resistor left 39 deg
+   in the loop bench at tt. The Miller capacitor is now 3.8 pF with 3.4 kohm,
+   and the first-stage loads have L 0.5 um.
+
+4.3 Common-mode phase margin of 6 to 17 deg
+   With 2 um pull-ups and a 4 um NMOS mirror in the CMFB, the cmc and sense
+   nodes were too slow. The pull-ups are now 0.5 um long, the mirror 1 um,
+   and the CMFB runs at 80 uA.
+
+4.4 Common-mode error of 23 mV at fast_hot
+   The CMFB mirror ratio moved with vdd because cmc swings from 0.45 to
+   0.81 V over the corners. A cascode on the mirror brought the startup_cm
+   figure to 7.1 mV at fast_hot.
+
+5. Benches
+----------
+
+5.1 Held-LO IF response driven through the planned 1 kohm
+   With the plan's estimate of the running quad's resistance (1 kohm a side,
+   2 kohm across the Cc nodes), conversion_gain at tt read 24.99 dB while
+   tone_gain read 24.36 dB, 0.63 dB apart where the review asks for
+   0.5 dB. The LO phases overlap for about 13% of each period at tt, and
+   the overlap shorts the TIA inputs through the quad, so the running quad
+   presents 567 ohm across the TIA inputs, not 2 kohm. A replica of the RF
+   side now measures that resistance in every held-LO AC bench, and the two
+   gains agree within 0.12 dB at tt.
+
+5.2 Three-phase windows ended exactly on the next step
+   With 120 ns steps, a 100 ns settle and 48 LO periods (20 ns) the last
+   window ended on the next phase step, and the routine refused the record.
+   The first cut also settled too slowly for 100 ns (a 25 ns tail). The
+   steps are now 170 ns with a 145 ns settle.
