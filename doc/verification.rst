@@ -198,4 +198,6 @@ quad's resistance (section 3) and costs conversion gain.
 
 In run S1 the spec check took 1035 s on 8 cores. One conversion run took
 332 s at tt, one supply run 331 s, the tone 151 s, and the fault's loop
-runs a few seconds each.
+runs a few seconds each. The whole of ``.ci/run`` on a clean clone with an
+empty HOME, Python packages included, took 18.4 minutes of wall time and
+117 CPU minutes, and gave the same figures as run S1.
