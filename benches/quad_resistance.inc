@@ -5,9 +5,9 @@
 * about 0.3 V. Its mean differential current over whole LO periods gives the
 * resistance of the switched Cc-node capacitance and of the LO overlap, which
 * the held-LO AC analyses then place across the Cc nodes as rsc. The replica
-* LO stays held until its own transient, so it costs little elsewhere. The
-* including deck has flo, tlo and tedge (mixer.inc) and an rsc across the
-* Cc nodes.
+* LO stays held until its own transient, so the replica does not switch in
+* the other analyses, though it still adds to their run time. The including
+* deck has flo, tlo and tedge (mixer.inc) and an rsc across the Cc nodes.
 
 .param dvq       = 10m
 .param tq_settle = 20n
