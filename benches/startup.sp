@@ -52,19 +52,9 @@ shold_n vdd if_n hold 0 hold_switch
 ikick_p 0 xdut.vg_p pulse(0 {kick} {tkick} 1n 1n 2n)
 ikick_n 0 xdut.vg_n pulse(0 {kick} {tkick} 1n 1n 2n)
 
-.control
+.include range_limits.inc
 
-* ----------------------------------------------------------------------------
-* Design ranges of a healthy operating point
-* ----------------------------------------------------------------------------
-* op-amp tail 220 to 880 uA (0.5 to 2 times 440 uA), TIA input common mode
-* 0.2 to 0.4 V, TIA output common mode 0.4 to 0.8 V
-let tail_min   = 220e-6
-let tail_max   = 880e-6
-let in_cm_min  = 0.2
-let in_cm_max  = 0.4
-let out_cm_min = 0.4
-let out_cm_max = 0.8
+.control
 
 * ----------------------------------------------------------------------------
 * Operating point
@@ -105,12 +95,6 @@ echo "gm_op_v_n = $&gm_n_op"
 * Values that outlive this run's plot are kept as variables.
 set gm_p_op = "$&gm_p_op"
 set gm_n_op = "$&gm_n_op"
-set tail_min = "$&tail_min"
-set tail_max = "$&tail_max"
-set in_cm_min = "$&in_cm_min"
-set in_cm_max = "$&in_cm_max"
-set out_cm_min = "$&out_cm_min"
-set out_cm_max = "$&out_cm_max"
 
 * ----------------------------------------------------------------------------
 * Cases
@@ -147,12 +131,12 @@ foreach case 1 2 3 4
   let vref_end = -1
   let gm_p_end = -1
   let gm_n_end = -1
-  meas tran in_end   find in_cm             at=$&tcase
-  meas tran out_end  find out_cm            at=$&tcase
-  meas tran tail_end find tail_a            at=$&tcase
-  meas tran vref_end find v(xdut.vref)      at=$&tcase
-  meas tran gm_p_end find v(xdut.xrf.gm_p)      at=$&tcase
-  meas tran gm_n_end find v(xdut.xrf.gm_n)      at=$&tcase
+  meas tran in_end   find in_cm            at=$&tcase
+  meas tran out_end  find out_cm           at=$&tcase
+  meas tran tail_end find tail_a           at=$&tcase
+  meas tran vref_end find v(xdut.vref)     at=$&tcase
+  meas tran gm_p_end find v(xdut.xrf.gm_p) at=$&tcase
+  meas tran gm_n_end find v(xdut.xrf.gm_n) at=$&tcase
   if (in_end < 0) | (out_end < 0) | (tail_end < 0) | (vref_end < 0) | (gm_p_end < 0) | (gm_n_end < 0)
     echo "FAIL: case $case left no end values"
     quit 1
@@ -162,16 +146,16 @@ foreach case 1 2 3 4
   echo "tail_current_ua = $&tail_current_ua"
   echo "input_cm_v = $&in_end"
   echo "output_cm_v = $&out_end"
-  if (tail_end < $tail_min) | (tail_end > $tail_max)
-    echo "FAIL: case $case ends with the op-amp tail current outside 220 to 880 uA"
+  if (tail_current_ua < $tail_min_ua) | (tail_current_ua > $tail_max_ua)
+    echo "FAIL: case $case ends with the op-amp tail current outside $tail_min_ua to $tail_max_ua uA"
     quit 1
   end
   if (in_end < $in_cm_min) | (in_end > $in_cm_max)
-    echo "FAIL: case $case ends with the TIA input common mode outside 0.2 to 0.4 V"
+    echo "FAIL: case $case ends with the TIA input common mode outside $in_cm_min to $in_cm_max V"
     quit 1
   end
   if (out_end < $out_cm_min) | (out_end > $out_cm_max)
-    echo "FAIL: case $case ends with the TIA output common mode outside 0.4 to 0.8 V"
+    echo "FAIL: case $case ends with the TIA output common mode outside $out_cm_min to $out_cm_max V"
     quit 1
   end
 

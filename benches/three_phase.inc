@@ -1,6 +1,7 @@
 * ============================================================================
-* three_phase.inc  mixer, sources and the three-phase transient
+* three_phase.inc  three-phase transient and held-LO IF ratio
 * ============================================================================
+* The including deck sets fratio, the IF frequency of the held-LO ratio.
 
 * ----------------------------------------------------------------------------
 * Settings
@@ -23,6 +24,7 @@
 .csparam order={order}
 .csparam rfamp={rfamp}
 .csparam tstop={tstop}
+.csparam fratio={fratio}
 
 * ----------------------------------------------------------------------------
 * Mixer and RF source
@@ -40,7 +42,7 @@ brfn   rf_n_src 0 v = -0.5*rfamp*cos(2*pi*flo*time + order*2.0943951*(min(max((t
 
 * Held-LO drive at the coupling-capacitor nodes, open during the transient.
 * quad_resistance.inc sets rsc to the running quad's resistance before the AC
-* analyses.
+* analysis.
 isig   xdut.xrf.cc_n xdut.xrf.cc_p dc 0 ac 1
 rsc    xdut.xrf.cc_p xdut.xrf.cc_n 1e12
 
@@ -66,4 +68,16 @@ echo "three_phase_settle_s = $&tsettle"
 echo "three_phase_periods = $&periods"
 echo "three_phase_order = $&order"
 echo "rf_source_mv = $&rfmv"
+.endcontrol
+
+.include quad_resistance.inc
+
+.control
+* held-LO IF response, fratio against 10 kHz
+ac dec 20 10k 10meg
+let hif = db(v(if_p) - v(if_n))
+meas ac h_low find hif at=10e3
+meas ac h_if find hif at=$&fratio
+let ratio = h_if - h_low
+echo "if_ratio_db = $&ratio"
 .endcontrol
