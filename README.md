@@ -17,7 +17,7 @@ A pseudo-differential pair of split-gate CMOS inverters turns the RF voltage int
 
 ## 1. Results
 
-The table below gives the specification's rows as they stand. Every figure is from run S1, `signoff run signoff/julquad.toml` of commit 6fd2ae9 on 2026-12-25, on the schematic with estimated wire loads (no layout is drawn yet). Rows over mismatch give the worst of five fixed seeds at each corner.
+The table below gives the specification's rows as they stand. Every figure is from run S1, `signoff run signoff/julquad.toml` of commit 6fd2ae9 on 2026-12-25, on the schematic with estimated wire loads (no layout is drawn yet). Rows over mismatch give the worst of five fixed seeds at each corner. The CI run of commit c1185ce, on a clean clone, gave the same figures.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
