@@ -7,11 +7,13 @@ PDK        := ihp-sg13g2
 VENV       ?= $(HOME)/.cache/julquad/venv
 PYTHON     := $(VENV)/bin/python
 XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS    := $(wildcard signoff/*.toml)
 LIMITS     := $(wildcard signoff/*.limits.toml)
 
 CELLS      := bias transconductor quad lo_buffer tia_opamp cmfb
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS    := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 export PDK_ROOT PDK
 
@@ -21,7 +23,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all setup sim test pytest signoff gm-block lo-crossing clean
 
-all: $(NETLISTS)
+all: $(NETLISTS) $(LAYOUTS)
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -46,6 +48,18 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $< >$@.log 2>&1
 	@test -s $@ || { cat $@.log; echo "xschem wrote no netlist for $<"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# Each script runs in its own folder under build/layout and writes the GDS
+# one level up.
+
+build/layout/%.gds: layout/%.tcl
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath $<) </dev/null >../$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Simulation

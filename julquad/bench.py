@@ -105,10 +105,69 @@ def leakage(folder):
 
 
 # ----------------------------------------------------------------------------
+# Two tones
+# ----------------------------------------------------------------------------
+
+def whole_periods(window, frequency):
+    periods = window * frequency
+    if abs(periods - round(periods)) > 1e-6 * periods or round(periods) < 1:
+        raise RecordError(f"the window holds {periods:.6g} periods of {frequency:g} Hz")
+    return int(round(periods))
+
+
+def two_tone_level(path, settings):
+    """Pin power per tone (dBm) and the IF amplitudes of tones and IM3 products."""
+    record = read_wrdata(path)
+    f_lo, start, window = (settings[name] for name in
+                           ("two_tone_lo_hz", "two_tone_start_s", "two_tone_window_s"))
+    f_if = [settings["two_tone_if1_hz"], settings["two_tone_if2_hz"]]
+    f_im3 = [2 * f_if[0] - f_if[1], 2 * f_if[1] - f_if[0]]
+
+    def amplitude(column, frequency):
+        return abs(phasor(record["time"], record[column], frequency, start,
+                          whole_periods(window, frequency)))
+
+    pins = [amplitude("rf_diff", f_lo + frequency) for frequency in f_if]
+    tones = [amplitude("if_diff", frequency) for frequency in f_if]
+    products = [amplitude("if_diff", frequency) for frequency in f_im3]
+    pin_dbm = sum(dbm_into(pin, SOURCE_OHMS) for pin in pins) / 2
+    gain_db = 20.0 * math.log10(sum(tones) / sum(pins))
+    return pin_dbm, gain_db, tones, products
+
+
+def intercept_dbm(pin_dbm, tones, product):
+    """Input intercept from one IM3 product against the mean tone."""
+    tone_db = sum(20.0 * math.log10(tone) for tone in tones) / 2
+    return pin_dbm + (tone_db - 20.0 * math.log10(product)) / 2
+
+
+def two_tone(folder):
+    settings = read_figures(folder / "run.log", ["two_tone_lo_hz", "two_tone_if1_hz",
+                                                 "two_tone_if2_hz", "two_tone_start_s",
+                                                 "two_tone_window_s"])
+    levels = {}
+    for name in ("low", "high"):
+        pin_dbm, gain_db, tones, products = two_tone_level(folder / f"two_tone_{name}.dat",
+                                                           settings)
+        levels[name] = (pin_dbm, products)
+        say(f"pin_dbm_{name}", pin_dbm)
+        say(f"gain_db_{name}", gain_db)
+        for index, product in enumerate(products, start=1):
+            say(f"im3_dbc_{name}_{index}", 20.0 * math.log10(product / (sum(tones) / 2)))
+            say(f"iip3_dbm_{name}_{index}", intercept_dbm(pin_dbm, tones, product))
+
+    (pin_low, low), (pin_high, high) = levels["low"], levels["high"]
+    for index in range(2):
+        slope = 20.0 * math.log10(high[index] / low[index]) / (pin_high - pin_low)
+        say(f"im3_slope_{index + 1}", slope)
+
+
+# ----------------------------------------------------------------------------
 # Entry
 # ----------------------------------------------------------------------------
 
-FIGURES = {"conversion": conversion, "supply": supply, "tone": tone, "leakage": leakage}
+FIGURES = {"conversion": conversion, "supply": supply, "tone": tone, "leakage": leakage,
+           "two_tone": two_tone}
 
 
 def main(argv=None):
