@@ -13,7 +13,9 @@ LIMITS     := $(wildcard signoff/*.limits.toml)
 
 CELLS      := bias transconductor quad lo_buffer tia_opamp cmfb
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
-LAYOUTS    := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+DRAWN      := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
+MERGED     := $(DRAWN:%=build/merged/%.spice)
 
 export PDK_ROOT PDK
 
@@ -21,9 +23,11 @@ export PDK_ROOT PDK
 # interpreter goes first on the path.
 export PATH := $(VENV)/bin:$(PATH)
 
+.SECONDARY:
+
 .PHONY: all setup sim test pytest signoff gm-block lo-crossing clean
 
-all: $(NETLISTS) $(LAYOUTS)
+all: $(NETLISTS) $(LAYOUTS) $(MERGED)
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -60,6 +64,17 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(abspath $<) </dev/null >../$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
+
+# Magic gives one transistor a finger. The top level simulates each drawn
+# block with its parallel fingers merged, which keeps the RF transients near
+# the schematic's run time.
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $* >build/layout/$*.extract.log 2>&1 || \
+	  { tail -20 build/layout/$*.extract.log; exit 1; }
+	@test -s $@ || { echo "signoff extract wrote no netlist for $*"; exit 1; }
+
+build/merged/%.spice: build/extracted/%.spice julquad/merge.py | setup
+	$(PYTHON) -m julquad.merge $< $@
 
 # ----------------------------------------------------------------------------
 # Simulation

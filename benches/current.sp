@@ -23,7 +23,7 @@ vrfn   rf_n_src 0 0
 .control
 tran 2p $&tstop 0 4p
 
-* The 20 uA reference comes from the bench and is not counted.
+* The 20 uA reference hangs from vdd, so the figure includes it.
 meas tran idd avg i(vdd) from=$&tsettle to=$&tstop
 let supply_ma = -idd*1000
 echo "supply_ma = $&supply_ma"

@@ -118,13 +118,12 @@ foreach case 1 2 3 4
   end
   reset
   save v(xdut.vg_p) v(xdut.vg_n) v(if_p) v(if_n) v(xdut.xrf.gm_p) v(xdut.xrf.gm_n) v(xdut.vref) v(vdd)
-  * tail current from the schematic device, as in the loop bench
-  save @n.xdut.xamp.xmtail.nsg13_lv_pmos[ids]
+  save v(xdut.xamp.tail)
   tran 10n $&tcase 0 50n
 
   let in_cm  = (v(xdut.vg_p) + v(xdut.vg_n))/2
   let out_cm = (v(if_p) + v(if_n))/2
-  let tail_a = @n.xdut.xamp.xmtail.nsg13_lv_pmos[ids]
+  let tail_headroom = v(vdd) - v(xdut.xamp.tail)
   let in_end   = -1
   let out_end  = -1
   let tail_end = -1
@@ -133,7 +132,7 @@ foreach case 1 2 3 4
   let gm_n_end = -1
   meas tran in_end   find in_cm            at=$&tcase
   meas tran out_end  find out_cm           at=$&tcase
-  meas tran tail_end find tail_a           at=$&tcase
+  meas tran tail_end find tail_headroom    at=$&tcase
   meas tran vref_end find v(xdut.vref)     at=$&tcase
   meas tran gm_p_end find v(xdut.xrf.gm_p) at=$&tcase
   meas tran gm_n_end find v(xdut.xrf.gm_n) at=$&tcase
@@ -142,12 +141,11 @@ foreach case 1 2 3 4
     quit 1
   end
 
-  let tail_current_ua = tail_end*1e6
-  echo "tail_current_ua = $&tail_current_ua"
+  echo "tail_headroom_v = $&tail_end"
   echo "input_cm_v = $&in_end"
   echo "output_cm_v = $&out_end"
-  if (tail_current_ua < $tail_min_ua) | (tail_current_ua > $tail_max_ua)
-    echo "FAIL: case $case ends with the op-amp tail current outside $tail_min_ua to $tail_max_ua uA"
+  if (tail_end < $tail_min_v) | (tail_end > $tail_max_v)
+    echo "FAIL: case $case ends with the op-amp tail headroom outside $tail_min_v to $tail_max_v V"
     quit 1
   end
   if (in_end < $in_cm_min) | (in_end > $in_cm_max)

@@ -33,6 +33,7 @@ brfn   rf_n_src 0 v = -0.5*rfamp*(sin(2*pi*(flo + fif1)*time) + sin(2*pi*(flo + 
 
 .control
 set wr_singlescale
+set numdgt=12
 set wr_vecnames
 
 * ----------------------------------------------------------------------------

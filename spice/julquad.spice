@@ -20,11 +20,12 @@ xlobp   lo_p lo_x vdd vss                                   lo_buffer
 xlobn   lo_n lo_d vdd vss                                   lo_buffer
 xquad   cc_p cc_n lo_d lo_x vg_p vg_n vss                   quad
 
-* estimated wire loads until the core is drawn
-xwlod   lo_d vss  cparasitic c=30f
-xwlox   lo_x vss  cparasitic c=30f
-xwccp   cc_p vss  cparasitic c=15f
-xwccn   cc_n vss  cparasitic c=15f
+* Wiring inside the quad and the buffers comes with their extraction. These
+* are estimates of the routes between the cells, which are not drawn.
+xwlod   lo_d vss  cparasitic c=10f
+xwlox   lo_x vss  cparasitic c=10f
+xwccp   cc_p vss  cparasitic c=10f
+xwccn   cc_n vss  cparasitic c=10f
 .ends julquad_rf
 
 * ----------------------------------------------------------------------------
