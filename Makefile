@@ -25,7 +25,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 .SECONDARY:
 
-.PHONY: all setup sim test pytest signoff gm-block lo-crossing clean
+.PHONY: all setup sim test pytest rules signoff gm-block lo-crossing two-tone crossings clean
 
 all: $(NETLISTS) $(LAYOUTS) $(MERGED)
 
@@ -89,14 +89,34 @@ gm-block: all setup
 lo-crossing: all setup
 	signoff sim signoff/julquad.toml lo_crossing --corner tt
 
+# The three corners run side by side, for about 45 minutes.
+two-tone: all setup
+	signoff sim signoff/julquad.toml two_tone
+
+# Each block's shortest bench at the crossings of the specification's
+# ranges, and at the three corners beside them
+CROSSING_BENCHES := gm_block lo_crossing if_response offset loop startup
+
+crossings: all setup
+	@mkdir -p build/crossings; status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings/crossings.toml $$bench >build/crossings/$$bench.log 2>&1 || status=1; \
+	  grep -E "^$$bench |^row|FAIL|range:" build/crossings/$$bench.log; \
+	done; exit $$status
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
+
+# LU.b and the wide-metal spacings, measured by the project on every drawn
+# block
+rules: $(LAYOUTS) setup
+	$(PYTHON) -m julquad.rules $(LAYOUTS)
 
 signoff: all setup
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \

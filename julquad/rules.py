@@ -54,11 +54,17 @@ class SpacingRule:
 
 # M1.e, M1.f, Mn.e, Mn.f and the recommended TM2.bR of the kit
 SPACING_RULES = (
+    #           name      layer        width   run  space
     SpacingRule("M1.e",   "Metal1",     0.30,  1.0, 0.22),
     SpacingRule("M1.f",   "Metal1",    10.00, 10.0, 0.60),
-    *(rule for number in range(2, 6) for rule in (
-        SpacingRule(f"M{number}.e", f"Metal{number}",  0.39,  1.0, 0.24),
-        SpacingRule(f"M{number}.f", f"Metal{number}", 10.00, 10.0, 0.60))),
+    SpacingRule("M2.e",   "Metal2",     0.39,  1.0, 0.24),
+    SpacingRule("M2.f",   "Metal2",    10.00, 10.0, 0.60),
+    SpacingRule("M3.e",   "Metal3",     0.39,  1.0, 0.24),
+    SpacingRule("M3.f",   "Metal3",    10.00, 10.0, 0.60),
+    SpacingRule("M4.e",   "Metal4",     0.39,  1.0, 0.24),
+    SpacingRule("M4.f",   "Metal4",    10.00, 10.0, 0.60),
+    SpacingRule("M5.e",   "Metal5",     0.39,  1.0, 0.24),
+    SpacingRule("M5.f",   "Metal5",    10.00, 10.0, 0.60),
     SpacingRule("TM2.bR", "TopMetal2",  5.00, 50.0, 5.00),
 )
 
@@ -149,28 +155,30 @@ def latchup(layout, top, block):
     psd = flat(layout, top, PSD)
     wells = flat(layout, top, NWELL) + flat(layout, top, PWELL_BLOCK)
 
-    # nactiv, ptap and nact_fet as the kit derives them
+    # nact_fet and ptap as the kit derives them
     nplus = (activ - psd - flat(layout, top, NSD_BLOCK) - wells).merged()
     ties = ((activ & psd) - wells).merged().overlapping(flat(layout, top, CONT))
 
-    limit = f"limit {TIE_DISTANCE:7.3f} um"
     if nplus.is_empty():
         return Finding(block, "LU.b", True, "no N+ area outside a well")
     if ties.is_empty():
-        box = nplus.bbox()
+        center = nplus.bbox().center()
         return Finding(block, "LU.b", False, "no substrate tie", math.inf,
-                       (box.center().x * dbu, box.center().y * dbu))
+                       (center.x * dbu, center.y * dbu))
 
-    # Bisect on the tie distance, with N+ left over below lo and none at hi.
-    limit_dbu = round(TIE_DISTANCE / dbu)
-    passed = uncovered(nplus, ties, limit_dbu).is_empty()
-    span = nplus.bbox() + ties.bbox()
+    # The kit flags only N+ shapes with no tie in reach, so a long strip that
+    # starts near a tie passes there. Every point of N+ is held to the limit here.
+    limit = round(TIE_DISTANCE / dbu)
+    passed = uncovered(nplus, ties, limit).is_empty()
+
+    # Bisection, with N+ left over at low and none at high
     if passed:
-        low, high = 0, limit_dbu
+        low, high = 0, limit
     else:
-        diagonal = math.hypot(span.width(), span.height())
-        low = limit_dbu
-        high = math.ceil(diagonal / math.cos(math.pi / DISK_VERTICES)) + 2
+        span = nplus.bbox() + ties.bbox()
+        low = limit
+        high = math.ceil(math.hypot(span.width(), span.height())
+                         / math.cos(math.pi / DISK_VERTICES)) + 2
     left = nplus
     while high - low > 1:
         middle = (low + high) // 2
@@ -182,7 +190,7 @@ def latchup(layout, top, block):
 
     center = left.bbox().center()
     return Finding(block, "LU.b", passed,
-                   f"max   {high * dbu:8.3f} um  {limit}", high * dbu,
+                   f"max   {high * dbu:8.3f} um  limit {TIE_DISTANCE:7.3f} um", high * dbu,
                    (center.x * dbu, center.y * dbu))
 
 

@@ -15,19 +15,19 @@ from julquad.rules import RuleError
 
 ROOT = Path(__file__).resolve().parents[1]
 
-ACTIV  = (1, 0)
-GATPOLY = (5, 0)
-CONT   = (6, 0)
-PSD    = (14, 0)
-NWELL  = (31, 0)
+ACTIV       = (1, 0)
+GATPOLY     = (5, 0)
+CONT        = (6, 0)
+PSD         = (14, 0)
+IND         = (27, 0)
+NWELL       = (31, 0)
 PWELL_BLOCK = (46, 21)
-IND    = (27, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL3 = (30, 0)
-METAL4 = (50, 0)
-METAL5 = (67, 0)
-TOPMETAL2 = (134, 0)
+METAL1      = (8, 0)
+METAL2      = (10, 0)
+METAL3      = (30, 0)
+METAL4      = (50, 0)
+METAL5      = (67, 0)
+TOPMETAL2   = (134, 0)
 
 
 def write_gds(path, shapes, extra_top=False):
