@@ -19,8 +19,8 @@ iref      ib 0         20u
 xdut      cm cm vref cmc ib vdd 0  cmfb
 
 * op-amp second-stage pull-ups, drains held at the TIA output common mode
-xpull_p   out_p cmc vdd vdd  sg13_lv_pmos w=90u l=0.5u ng=18 m=1 as=1.86e-11 ad=1.71e-11 ps=0.0001074 pd=9.684e-05
-xpull_n   out_n cmc vdd vdd  sg13_lv_pmos w=90u l=0.5u ng=18 m=1 as=1.86e-11 ad=1.71e-11 ps=0.0001074 pd=9.684e-05
+xpull_p   out_p cmc vdd vdd  sg13_lv_pmos w=135u l=0.5u ng=27 m=1 as=2.59e-11 ad=2.66e-11 ps=0.0001504 pd=0.0001506
+xpull_n   out_n cmc vdd vdd  sg13_lv_pmos w=135u l=0.5u ng=27 m=1 as=2.59e-11 ad=2.66e-11 ps=0.0001504 pd=0.0001506
 vout_p    out_p 0      0.6
 vout_n    out_n 0      0.6
 

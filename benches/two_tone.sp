@@ -9,7 +9,7 @@ julquad whole-mixer two-tone bench
 .param flo      = 2.4e9
 .param fif1     = 1.5e6
 .param fif2     = 2.25e6
-.param rfamp    = 11.5m
+.param rfamp    = 5.75m
 .param tstart   = 150n
 .param window   = {1/(fif2 - fif1)}
 .param tstop    = {tstart + window + 1n}
@@ -44,7 +44,7 @@ let if_diff = v(if_p) - v(if_n)
 let rf_diff = v(rf_p) - v(rf_n)
 wrdata two_tone_low.dat if_diff rf_diff
 
-alterparam rfamp = 23m
+alterparam rfamp = 11.5m
 reset
 tran 2p $&tstop 0 4p
 let if_diff = v(if_p) - v(if_n)

@@ -151,33 +151,33 @@ T {matched to Rsense_p} 1260 -100 0 0 0.15 0.15 {}
 T {Second stage and Miller compensation} 0 160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=Mpullup_p
 l=0.5u
-w=90u
-ng=18
+w=135u
+ng=27
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.86e-11
-ad=1.71e-11
-ps=0.0001074
-pd=9.684e-05
+as=2.59e-11
+ad=2.66e-11
+ps=0.0001504
+pd=0.0001506
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 310 0 0 {name=l29 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} -20 280 0 0 {name=l30 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 20 250 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 280 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {about 340 uA, 4.5 times the
+T {about 520 uA, 6.75 times the
 cmfb diode; L 0.5u keeps cmc fast} 60 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 280 0 0 {name=Mpullup_n
 l=0.5u
-w=90u
-ng=18
+w=135u
+ng=27
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.86e-11
-ad=1.71e-11
-ps=0.0001074
-pd=9.684e-05
+as=2.59e-11
+ad=2.66e-11
+ps=0.0001504
+pd=0.0001506
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 310 0 0 {name=l33 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 380 280 0 0 {name=l34 sig_type=std_logic lab=cmc}
@@ -186,33 +186,33 @@ C {lab_pin.sym} 420 280 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {matched to Mpullup_p} 460 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=Mdriver_p
 l=0.5u
-w=15u
-ng=3
+w=30u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.6e-12
-ad=3.6e-12
-ps=2.144e-05
-pd=2.144e-05
+as=7.4e-12
+ad=5.7e-12
+ps=4.296e-05
+pd=3.228e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 250 0 0 {name=l37 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 780 280 0 0 {name=l38 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} 820 310 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 280 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {0.75 of Mload, about 175 uA
-gm 1.6 mS} 860 240 0 0 0.15 0.15 {}
+T {1.5 of Mload, about 350 uA, so two
+in-band tones swing it by under half} 860 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 280 0 0 {name=Mdriver_n
 l=0.5u
-w=15u
-ng=3
+w=30u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.6e-12
-ad=3.6e-12
-ps=2.144e-05
-pd=2.144e-05
+as=7.4e-12
+ad=5.7e-12
+ps=4.296e-05
+pd=3.228e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 250 0 0 {name=l41 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1180 280 0 0 {name=l42 sig_type=std_logic lab=mid_n}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 1220 280 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {matched to Mdriver_p} 1260 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1600 250 0 0 {name=Rzero_p
 w=1u
-l=13u
+l=9u
 model=rppd
 body=vss
 spiceprefix=X
@@ -229,8 +229,8 @@ b=0
 m=1}
 C {lab_pin.sym} 1600 220 0 0 {name=l45 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} 1600 280 0 0 {name=l46 sig_type=std_logic lab=zero_p}
-T {3.4 kohm, zero in the left half-plane
-near the loop crossover} 1660 210 0 0 0.15 0.15 {}
+T {2.4 kohm, zero in the left half-plane;
+longer costs CMFB phase margin} 1660 210 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 400 0 0 {name=Cmiller_p
 model=cap_cmim
 w=50u
@@ -239,11 +239,11 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1600 370 0 0 {name=l47 sig_type=std_logic lab=zero_p}
 C {lab_pin.sym} 1600 430 0 0 {name=l48 sig_type=std_logic lab=out_p}
-T {3.8 pF, loop crossover 20 to 34 MHz
+T {3.8 pF, loop crossover 25 to 34 MHz
 with beta near 0.15 above 12 MHz} 1660 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2000 250 0 0 {name=Rzero_n
 w=1u
-l=13u
+l=9u
 model=rppd
 body=vss
 spiceprefix=X
