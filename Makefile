@@ -13,7 +13,7 @@ LIMITS     := $(wildcard signoff/*.limits.toml)
 
 CELLS      := bias transconductor quad lo_buffer tia_opamp cmfb
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
-DRAWN      := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+DRAWN      := quad lo_buffer tia_opamp cmfb
 LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 MERGED     := $(DRAWN:%=build/merged/%.spice)
 
@@ -59,11 +59,15 @@ build/xschem/%.spice: xschem/%.sch
 # Each script runs in its own folder under build/layout and writes the GDS
 # one level up.
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl | setup
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(abspath $<) </dev/null >../$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
+	@if [ -f layout/$*_fix.py ]; then $(PYTHON) layout/$*_fix.py $@; fi
+
+# Magic writes rppd without EXTBlock, which the op-amp's fix script adds.
+build/layout/tia_opamp.gds: layout/tia_opamp_fix.py
 
 # Magic gives one transistor a finger. The top level simulates each drawn
 # block with its parallel fingers merged, which keeps the RF transients near
@@ -118,9 +122,20 @@ pytest: setup
 rules: $(LAYOUTS) setup
 	$(PYTHON) -m julquad.rules $(LAYOUTS)
 
+# The drawn blocks' configurations run beside the mixer's, each into its
+# own log, which is printed once it has finished.
+BLOCK_CONFIGS := $(filter-out signoff/julquad.toml $(LIMITS),$(CONFIGS))
+
 signoff: all setup
-	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; jobs=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config >build/logs/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	signoff run signoff/julquad.toml || status=1; \
+	for job in $$jobs; do \
+	  wait $${job%%:*} || status=1; \
+	  echo; cat build/logs/$${job#*:}.log; \
 	done; exit $$status
 
 clean:

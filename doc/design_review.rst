@@ -112,3 +112,57 @@ the fix taken and the test or run that covers it. Serious findings carry an S.
        equivalent resistance at its inputs and the full IF load, at each
        corner.
      - iip3 from the model (not built yet, pending)
+   * - R2
+     - Magic extracts one transistor a finger and the extraction is
+       simulated as it is. The core drawn with the schematic's fingers
+       (about 800 transistors against 62) ran the leakage transient in
+       8 min 21 s instead of 37 s, so the conversion and supply runs would
+       take hours.
+     - serious
+     - The top level simulates each drawn block from the project's own
+       extraction: Magic's netlist with the parallel fingers of each device
+       merged into one device of the summed width, with one finger per
+       merged transistor and the summed junctions (``julquad.merge``). The
+       blocks that work at IF are drawn with few wide fingers.
+     - extracted device count of each block (README), CI wall time on a
+       clean clone
+   * - R3
+     - A whole-mixer two-tone at fast_hot gave an intercept near -11 dBm.
+       The in-band loop gain of the TIA is about 5 and its second stage ran
+       at 175 uA against about 130 uA of peak signal current a side.
+     - serious
+     - Block runs put the cause in the TIA's second stage (failure note
+       6.1). The drivers now run at twice the current, with wider pull-ups
+       and a shorter nulling resistor that keeps both loop margins.
+     - ``make two-tone`` at three corners with the IM3 slope printed
+       (verification runs); the model's IIP3 later
+   * - R4
+     - Each of the 15 supply runs repeats the whole three-phase transient
+       with the quad replica held in it, 83% of the CI run.
+     - moderate
+     - The block configurations run beside the mixer's, and the drawn
+       blocks simulate merged (R2). The three-phase record itself was
+       kept, since its windows are settled only to 0.02 dB.
+     - CI wall time on a clean clone, at most 30 minutes
+   * - R5
+     - With ff transistors, wcs passives, 1.08 V and 70 C the IF response
+       at 3 MHz is -1.00 dB against 1 MHz, 0.5 dB from the limit before
+       extraction.
+     - moderate
+     - None needed. The crossings are a project run.
+     - ``make crossings`` (verification runs), if_flatness on the
+       extracted core
+   * - R6
+     - The range checks read the op-amp tail current from the schematic
+       device, which an extracted op-amp renames, and every held-LO bench
+       then stops.
+     - minor
+     - The checks read the tail node voltage, labelled in the drawn
+       op-amp: with the input pair cut off it rises to vdd.
+     - every held-LO bench on the extracted core
+   * - R7
+     - The current bench said the 20 uA reference is not counted, while
+       its source hangs from vdd and is counted.
+     - minor
+     - The comment now says that the figure includes it.
+     - the current bench as read

@@ -91,3 +91,56 @@ README.
    window ended on the next phase step, and the routine refused the record.
    The first cut also settled too slowly for 100 ns (a 25 ns tail). The
    steps are now 170 ns with a 145 ns settle.
+
+5.3 Two-tone record with repeated time stamps
+   The first whole-mixer two-tone record at tt held repeated time values,
+   because wrdata printed time to 9 digits while the simulator stepped
+   below 0.01 ps near the source breakpoints. The record reader refused it.
+   The two-tone bench now prints 12 digits.
+
+6. In-band linearity
+--------------------
+
+The figures below come from sizing runs of the whole mixer and its blocks
+at the corner given, with tones at fLO + 1.5 MHz and fLO + 2.25 MHz (IM3 at
+0.75 MHz and 3 MHz), on the schematic with the estimated wire loads.
+
+6.1 Intercept of -9.2 dBm at fast_hot
+   At -32.2 dBm a tone at the pins the intercept was -4.9 dBm at tt,
+   -1.1 dBm at slow_cold and -9.2 dBm at fast_hot, against the plan's
+   -5 dBm. At -26.2 dBm IM3 rose by 22 to 34 dB for the 6 dB step, so the
+   outputs were already clipping there, and the review's -11 dBm at
+   fast_hot was taken in that range. Block runs found the cause in the TIA.
+   The RF side alone, into the held quad with its outputs held at 0.3 V,
+   gave IM3 74 to 77 dB below the tones at -26 dBm. The TIA alone at IF,
+   driven at the Cc nodes through the running quad's 339 ohm, gave IM3
+   only 44 dB below 188 mV tones at fast_hot. Its second-stage drivers ran
+   at 175 uA while two in-band tones ask about 130 uA of peak current a
+   side, so each driver swung close to cut-off within a weak loop.
+
+6.2 Attempt 1: three times the driver current, Miller capacitor halved
+   Drivers 45 um wide (about 525 uA), pull-ups 180 um, Miller capacitors
+   1.95 pF with a 1.6 kohm nulling resistor. The TIA alone improved to
+   53 dB below the tones at fast_hot, but the CMFB loop kept only 46.5 deg
+   at tt and 40 deg at fast_hot, against 50 deg. The wider pull-ups load
+   cmc, and the smaller Miller capacitors let the common-mode loop cross
+   later.
+
+6.3 Attempt 2: three times the driver current, Miller capacitor kept
+   Drivers 45 um, pull-ups 180 um, Miller capacitors 3.8 pF with a 1.9 kohm
+   nulling resistor. The differential margin was 86 deg or more and the
+   whole mixer reached +2.1 dBm at tt and -0.5 dBm at fast_hot, but the CMFB
+   loop kept only 53.1 deg at fast_hot. Three degrees of margin would not
+   survive extraction and mismatch, so the step was halved.
+
+6.4 Attempt 3, kept: twice the driver current
+   Drivers 30 um (about 350 uA), pull-ups 135 um, Miller capacitors 3.8 pF
+   with a 2.4 kohm nulling resistor (9 um of rppd). The nulling resistor
+   sets both margins: at 3.4 kohm its zero falls below the loop crossover
+   and pushes it out to about 100 MHz, and at 1.6 kohm the common-mode
+   margin falls under 50 deg. The differential margin is 84.7 deg and the
+   common-mode margin 57.8 deg at fast_hot, and the whole mixer reaches
+   0.0 dBm at tt and -3.4 dBm at fast_hot at -32.2 dBm a tone. Conversion
+   gain rose by 0.6 to 1.1 dB, since the better virtual ground loses less
+   current to the running quad. The supply current at tt rose from 4.94 to
+   5.17 mA.

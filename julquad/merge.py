@@ -86,10 +86,12 @@ def merge(text):
         if not line[0] in "xX":
             output.append(line)
             continue
-        name, (drain, gate, source, bulk), model, parameters = parse_device(line)
-        if not is_mos(model):
+        # Resistors and capacitors of the kit are X lines too, and pass as
+        # they are.
+        if not is_mos([field for field in line.split() if "=" not in field][-1]):
             output.append(line)
             continue
+        name, (drain, gate, source, bulk), model, parameters = parse_device(line)
         if int(value(parameters.get("ng", "1"))) != 1 or value(parameters.get("m", "1")) != 1:
             raise NetlistError(f"{name} is not a single finger")
         width, length = value(parameters["w"]), value(parameters["l"])

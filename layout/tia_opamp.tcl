@@ -11,7 +11,7 @@
 #                  type  w      l     nf
 set unit(input)   {pmos  15     1     4}    ;# input pair unit, 20 per device
 set unit(tail)    {pmos  11     1     11}   ;# each half of Mtail
-set unit(diode)   {pmos  11     1     1}    ;# Mreference
+set unit(diode)   {pmos  11     1     1}    ;# Mreference, Mtail end dummies
 set unit(pullup)  {pmos  11.25  0.5   24}   ;# Mpullup_p with Mpullup_n
 set unit(sink)    {nmos  4      2     24}   ;# Msink_p, Msink_n, Msink_reference
 set unit(load)    {nmos  5      0.5   8}    ;# Mload_p with Mload_n
@@ -23,17 +23,12 @@ set zero_size     {1      9}                ;# Rzero_p, Rzero_n
 set miller_size   {50     50}               ;# Cmiller_p, Cmiller_n
 
 # Drain strips of the shared diffusions, left to right. P and N are the two
-# halves of a pair, R the sink reference diode. The pull-up strips follow
-# the Thue-Morse sequence, which keeps both centroids together for any
-# power-of-two count.
+# halves of a pair, R the sink reference diode. Every group of four
+# pull-up drain strips runs P N N P, so the pull-up count must stay a
+# multiple of eight fingers.
 set sink_drains   {P N P N P N R P N P N P N}
 set load_drains   {P N N P}
-set pullup_drains {}
-for {set k 0} {$k < [lindex $unit(pullup) 3] / 2} {incr k} {
-    set ones 0
-    for {set bits $k} {$bits > 0} {set bits [expr {$bits >> 1}]} {incr ones [expr {$bits & 1}]}
-    lappend pullup_drains [expr {$ones % 2 ? "N" : "P"}]
-}
+set pullup_drains [lrepeat [expr {[lindex $unit(pullup) 3] / 8}] P N N P]
 
 # Input pair rows, bottom first. A is Minput_p, B is Minput_n. Each pair of
 # rows holds ten units of each device on one centroid.
@@ -108,6 +103,13 @@ proc cross {layer vertical horizontal} {
 proc hband {layer x1 x2 band} {rect $layer $x1 [lo $band] $x2 [hi $band]}
 proc vband {layer band y1 y2} {rect $layer [lo $band] $y1 [hi $band] $y2}
 
+# Horizontal track under every vertical band given
+proc span {layer track args} {
+    set edges {}
+    foreach band $args {lappend edges {*}$band}
+    hband $layer [tcl::mathfunc::min {*}$edges] [tcl::mathfunc::max {*}$edges] $track
+}
+
 # Tie of 1 um active with contacts under metal1
 proc tie {diffusion contact x1 y1 x2 y2} {
     rect $diffusion $x1 $y1 $x2 $y2
@@ -116,7 +118,8 @@ proc tie {diffusion contact x1 y1 x2 y2} {
 }
 
 # Places a device with its first source/drain strip centred on x and the
-# bottom of its active area on y. Returns the strip centres.
+# bottom of its active area on y. Returns the strip centres. The offsets
+# run from the generated cell's corner to that strip and that edge.
 proc place {name kind x y {nf ""}} {
     global unit
     lassign $unit($kind) type w l unit_nf
@@ -182,13 +185,6 @@ proc strip_rail {x y rail_top} {
 # Via1 cuts along a strip under a metal2 bus
 proc bus_via {x bus} {
     rect via1 [expr {$x - 0.1}] [expr {[lo $bus] + 0.2}] [expr {$x + 0.1}] [expr {[hi $bus] - 0.2}]
-}
-
-# Metal2 stack down from metal3 to metal2 at a point
-proc drop {x y} {
-    rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    cut via2 $x $y
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -614,12 +610,6 @@ set right_edge [expr {[hi $riser(mid_n)] + 1.0}]
 # ----------------------------------------------------------------------------
 # Channel tracks
 # ----------------------------------------------------------------------------
-
-proc span {layer track args} {
-    set edges {}
-    foreach band $args {lappend edges {*}$band}
-    hband $layer [tcl::mathfunc::min {*}$edges] [tcl::mathfunc::max {*}$edges] $track
-}
 
 hband m2 $left [expr {$sink_diode_x + 1.6}] $channel(ib_n)
 span m2 $channel(load_gate) $riser(load_gate) [list [expr {$load_first - 0.3}] $load_first]

@@ -14,6 +14,7 @@ X0 a g b vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.5p ps=3u w=2u l=0.13u pre_layou
 X1 b g a vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.5p ps=3u w=2u l=0.13u pre_layout=0
 X2 a g b vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.5p ps=3u w=2u l=0.13u pre_layout=0
 X3 a g b vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.5p ps=3u w=2u l=0.5u pre_layout=0
+X4 a b vss rppd w=1u l=9u m=1 b=0
 .ends
 """
 
@@ -34,7 +35,7 @@ def devices(text):
 
 def test_parallel_fingers_become_one_device():
     rows = devices(merge(FINGERS))
-    assert len(rows) == 2
+    assert sorted(rows) == ["X0", "X3", "X4"]
     nodes, parameters = rows["X0"]
     assert nodes == ["a", "g", "b", "vss", "sg13_lv_nmos"]
     assert parameters["w"] == pytest.approx(6e-6)
@@ -56,6 +57,7 @@ def test_other_length_stays_apart_and_capacitors_stay():
     assert parameters["ng"] == 1
     assert parameters["l"] == pytest.approx(0.5e-6)
     assert "C0 a vss 1.5e-15" in text
+    assert "X4 a b vss rppd w=1u l=9u m=1 b=0" in text
     assert text.index("X3") < text.index(".ends")
 
 
