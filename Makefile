@@ -25,7 +25,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 .SECONDARY:
 
-.PHONY: all setup sim test pytest rules signoff gm-block lo-crossing two-tone crossings clean
+.PHONY: all setup sim test pytest rules signoff gm-block lo-crossing two-tone crossings pictures clean
 
 all: $(NETLISTS) $(LAYOUTS) $(MERGED)
 
@@ -79,6 +79,10 @@ build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 
 build/merged/%.spice: build/extracted/%.spice julquad/merge.py | setup
 	$(PYTHON) -m julquad.merge $< $@
+
+# Pictures of the drawn blocks for the documents, committed
+pictures: $(LAYOUTS) setup
+	$(PYTHON) layout/snapshot.py --folder doc/layout $(LAYOUTS)
 
 # ----------------------------------------------------------------------------
 # Simulation
