@@ -8,7 +8,9 @@
 * ----------------------------------------------------------------------------
 .param flo      = 2.4e9
 .param rfamp    = 20m
-.param tinit    = 150n
+* The first window settles from the operating point as the later ones do
+* from their steps, so the first step needs little lead time.
+.param tinit    = 30n
 .param tstep    = 170n
 .param tsettle  = 145n
 .param periods  = 48

@@ -20,7 +20,6 @@ julquad whole-mixer two-tone bench
 .csparam fif1={fif1}
 .csparam fif2={fif2}
 .csparam tstart={tstart}
-.csparam window={window}
 .csparam tstop={tstop}
 
 .include mixer.inc
@@ -55,7 +54,6 @@ echo "two_tone_lo_hz = $&flo"
 echo "two_tone_if1_hz = $&fif1"
 echo "two_tone_if2_hz = $&fif2"
 echo "two_tone_start_s = $&tstart"
-echo "two_tone_window_s = $&window"
 .endcontrol
 
 .end

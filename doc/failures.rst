@@ -144,3 +144,21 @@ at the corner given, with tones at fLO + 1.5 MHz and fLO + 2.25 MHz (IM3 at
    gain rose by 0.6 to 1.1 dB, since the better virtual ground loses less
    current to the running quad. The supply current at tt rose from 4.94 to
    5.17 mA.
+
+7. Layout
+---------
+
+7.1 Wide op-amp fingers pulled the input common mode to 0.20 V
+   The first drawing of the op-amp had 75 um input fingers. It passed DRC
+   and LVS, but its extraction held the TIA input common mode at 0.20 V.
+   The kit's MOS model loses current on wide fingers: at a fixed gate
+   voltage a PMOS carried 6% less current per um at 15 um than at 5 um,
+   34% less at 20 um and about 300 times less at 75 um. No PMOS finger of
+   the op-amp is now wider than 15 um, and every NMOS keeps the
+   schematic's finger width. The merged extraction keeps each finger's
+   width, so the model sees the same fingers as the drawing.
+
+7.2 CMFB pairs beyond 20 um of a well tie
+   An early CMFB drawing had the middle of its sense and reference rows
+   more than 20 um from a well tie. A ring of ties now surrounds the
+   common-centroid array.

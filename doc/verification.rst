@@ -201,3 +201,75 @@ In run S1 the spec check took 1035 s on 8 cores. One conversion run took
 runs a few seconds each. The whole of ``.ci/run`` on a clean clone with an
 empty HOME, Python packages included, took 18.4 minutes of wall time and
 117 CPU minutes, and gave the same figures as run S1.
+
+7. Crossings of the specification's ranges
+------------------------------------------
+
+Run X1 is ``make crossings`` of commit 63f2388, with the drawn quad, LO
+buffers, op-amp and CMFB simulated from their merged extraction. It runs
+each block's shortest bench in the configuration
+``signoff/crossings/crossings.toml``, which CI does not run. Besides the
+three corners of the specification it holds fast transistors at 1.08 V and
+70 C with bcs passives (fast_low), ss transistors with bcs passives at
+1.08 V and -10 C (ss_bcs), and ff transistors with wcs passives at 1.08 V
+and 70 C (ff_wcs). Every row held at every crossing, and no block stopped
+working, so no row was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_low
+     - ss_bcs
+     - ff_wcs
+   * - Transconductor gm through Cc (mS)
+     - 12.30
+     - 11.46
+     - 12.04
+     - 11.70
+   * - Inverter current (mA)
+     - 0.891
+     - 1.000
+     - 0.891
+     - 0.999
+   * - Inverter NMOS Vds less Vdsat (V)
+     - 0.164
+     - 0.219
+     - 0.164
+     - 0.219
+   * - LO crossing above switch turn-on (mV)
+     - 89.7
+     - 255.6
+     - 94.9
+     - 250.9
+   * - Switch Ron (ohm)
+     - 83.2
+     - 50.7
+     - 83.2
+     - 50.7
+   * - IF response, 3 MHz against 1 MHz (dB)
+     - -0.55
+     - -0.40
+     - -0.24
+     - -0.87
+   * - TIA loop phase margin (deg)
+     - 89.0
+     - 84.0
+     - 92.1
+     - 101.0
+   * - CMFB loop phase margin (deg)
+     - 71.9
+     - 61.0
+     - 61.6
+     - 70.8
+   * - Start-up, input common mode against vref (mV)
+     - 9.59
+     - 2.10
+     - 3.39
+     - 8.97
+
+The IF flatness at ff_wcs is -0.87 dB, where the review found -1.00 dB on
+the earlier op-amp before extraction, so 0.63 dB remain to the limit. The
+offset bench runs its mismatch seeds at the three corners of the
+specification only, where its worst seed gave 5.17 mV at slow_cold.

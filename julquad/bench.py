@@ -118,9 +118,14 @@ def whole_periods(window, frequency):
 def two_tone_level(path, settings):
     """Pin power per tone (dBm) and the IF amplitudes of tones and IM3 products."""
     record = read_wrdata(path)
-    f_lo, start, window = (settings[name] for name in
-                           ("two_tone_lo_hz", "two_tone_start_s", "two_tone_window_s"))
+    f_lo, start = settings["two_tone_lo_hz"], settings["two_tone_start_s"]
     f_if = [settings["two_tone_if1_hz"], settings["two_tone_if2_hz"]]
+    if f_if[1] <= f_if[0]:
+        raise RecordError("the second IF tone must lie above the first")
+
+    # One period of the tone spacing, taken from the frequencies, since the
+    # log prints the window to six digits only.
+    window = 1.0 / (f_if[1] - f_if[0])
     f_im3 = [2 * f_if[0] - f_if[1], 2 * f_if[1] - f_if[0]]
 
     def amplitude(column, frequency):
@@ -143,9 +148,8 @@ def intercept_dbm(pin_dbm, tones, product):
 
 def two_tone(folder):
     settings = read_figures(folder / "run.log", ["two_tone_lo_hz", "two_tone_if1_hz",
-                                                 "two_tone_if2_hz", "two_tone_start_s",
-                                                 "two_tone_window_s"])
-    levels = {}
+                                                 "two_tone_if2_hz", "two_tone_start_s"])
+    levels, intercepts = {}, []
     for name in ("low", "high"):
         pin_dbm, gain_db, tones, products = two_tone_level(folder / f"two_tone_{name}.dat",
                                                            settings)
@@ -154,12 +158,14 @@ def two_tone(folder):
         say(f"gain_db_{name}", gain_db)
         for index, product in enumerate(products, start=1):
             say(f"im3_dbc_{name}_{index}", 20.0 * math.log10(product / (sum(tones) / 2)))
-            say(f"iip3_dbm_{name}_{index}", intercept_dbm(pin_dbm, tones, product))
+            intercepts.append(intercept_dbm(pin_dbm, tones, product))
+            say(f"iip3_dbm_{name}_{index}", intercepts[-1])
 
     (pin_low, low), (pin_high, high) = levels["low"], levels["high"]
     for index in range(2):
         slope = 20.0 * math.log10(high[index] / low[index]) / (pin_high - pin_low)
         say(f"im3_slope_{index + 1}", slope)
+    say("iip3_dbm", min(intercepts))
 
 
 # ----------------------------------------------------------------------------

@@ -7,7 +7,7 @@
 # ----------------------------------------------------------------------------
 # Finger width and count of each generated device. NMOS fingers keep the
 # schematic's width. No PMOS finger is wider than 15 um, because the kit's
-# model loses current on wider fingers (IHP-Open-PDK issue 46).
+# model loses current on wider fingers.
 #                  type  w      l     nf
 set unit(input)   {pmos  15     1     4}    ;# input pair unit, 20 per device
 set unit(tail)    {pmos  11     1     11}   ;# each half of Mtail
