@@ -10,8 +10,10 @@ Design review
 
 The plan was reviewed twice before design work by reviewers who had no part
 in it. They worked concrete cases by hand and reported only faults they could
-show. The table below gives each finding with its failing case, its severity,
-the fix taken and the test or run that covers it. Serious findings carry an S.
+show. The first landed circuit was reviewed the same way, with simulations
+of its own, which gave the findings R2 to R7. The table below gives each
+finding with its failing case, its severity, the fix taken and the test or
+run that covers it. Serious findings carry an S.
 
 .. list-table::
    :header-rows: 1
@@ -124,8 +126,8 @@ the fix taken and the test or run that covers it. Serious findings carry an S.
        merged into one device of the summed width, with one finger per
        merged transistor and the summed junctions (``julquad.merge``). The
        blocks that work at IF are drawn with few wide fingers.
-     - extracted device count of each block (README), CI wall time on a
-       clean clone
+     - extracted device count of each block (README and verification
+       runs), CI wall time on a clean clone
    * - R3
      - A whole-mixer two-tone at fast_hot gave an intercept near -11 dBm.
        The in-band loop gain of the TIA is about 5 and its second stage ran
@@ -134,16 +136,21 @@ the fix taken and the test or run that covers it. Serious findings carry an S.
      - Block runs put the cause in the TIA's second stage (failure note
        6.1). The drivers now run at twice the current, with wider pull-ups
        and a shorter nulling resistor that keeps both loop margins.
-     - ``make two-tone`` at three corners with the IM3 slope printed
-       (verification runs); the model's IIP3 later
+     - ``make two-tone`` at three corners with the IM3 slope printed,
+       worst intercept -4.11 dBm at fast_hot (run T1 of the verification
+       runs); the model's IIP3 later
    * - R4
      - Each of the 15 supply runs repeats the whole three-phase transient
        with the quad replica held in it, 83% of the CI run.
      - moderate
-     - The block configurations run beside the mixer's, and the drawn
-       blocks simulate merged (R2). The three-phase record itself was
-       kept, since its windows are settled only to 0.02 dB.
-     - CI wall time on a clean clone, at most 30 minutes
+     - The first phase step starts at 30 ns instead of 150 ns, since the
+       first window settles from the operating point as the later ones do
+       from their steps (the gain moved by 0.01 dB or less). The windows
+       and the held quad replica stay, since the windows are settled only
+       to 0.02 dB. The block configurations run beside the mixer's, and
+       the drawn blocks simulate merged (R2).
+     - CI wall time on a clean clone, at most 30 minutes (15.0 minutes in
+       run E1 of the verification runs)
    * - R5
      - With ff transistors, wcs passives, 1.08 V and 70 C the IF response
        at 3 MHz is -1.00 dB against 1 MHz, 0.5 dB from the limit before

@@ -98,6 +98,14 @@ README.
    below 0.01 ps near the source breakpoints. The record reader refused it.
    The two-tone bench now prints 12 digits.
 
+5.4 Planted Miller fault no longer built on the drawn op-amp
+   The Miller fault changed the capacitors in the schematic only. Once the
+   op-amp was drawn, the fault's build extracted the unchanged drawing
+   against the changed schematic, LVS refused it and the build failed, which
+   is no catch. The fault now sizes the capacitors in the schematic and in
+   the layout script alike. A width of 5 um left the drawing's wiring
+   shorted, so both now draw 16 um squares, again about 0.38 pF.
+
 6. In-band linearity
 --------------------
 

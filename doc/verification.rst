@@ -5,15 +5,27 @@
 Verification runs
 =================
 
-The figures below come from two runs on the schematic with estimated wire
-loads, both of the tree at commit 6fd2ae9 on 2026-12-25:
+The figures below come from these runs, all on 2026-12-25:
 
-- run S1, ``signoff run signoff/julquad.toml`` (the CI command), whose
-  figures are in ``build/signoff/julquad/spec``;
-- run B1, ``make gm-block`` and ``make lo-crossing`` at tt.
+- run E1, ``.ci/run`` on a clean clone of commit 046ed95 with an empty
+  HOME. Its ``signoff run signoff/julquad.toml`` simulates the drawn quad,
+  LO buffers, op-amp and CMFB from their merged extraction, and the
+  transconductor and bias block from their schematics. Its block
+  configurations (``signoff/quad.toml`` and the others) run DRC, LVS and the
+  blocks' own rows;
+- run S2, ``signoff sim signoff/julquad.toml BENCH --schematic`` for each
+  row's bench, of commit 63f2388, every block from its schematic;
+- run X1, ``make crossings`` of commit 63f2388;
+- run T1, ``make two-tone`` of commit 63f2388. Its own post-processing
+  stopped, because the log printed the record window to six digits only.
+  The records were read again by the post-processing of commit fd5aeab,
+  which takes the window from the tone frequencies.
 
-Nothing here was run with an extracted layout, at the crossings of the
-specification's ranges, or with mismatch outside the rows that ask for it.
+The circuits and benches of commit 63f2388 differ from those of 046ed95
+only in the start of the three-phase record (150 ns there, 30 ns here),
+which moved the conversion gain by 0.01 dB or less, and in the planted
+Miller fault. Nothing here was run with mismatch outside the rows that ask
+for it.
 
 1. Start-up
 -----------
@@ -23,7 +35,7 @@ and reference ramps from zero in 10 ns and in 1 us, a start with both IF
 outputs held at vdd for 5 us, and a 100 mV common-mode kick into both
 virtual grounds at 10 us. Each case ends at 20 us and is compared with a
 reference transient that is accepted only once it has settled to 0.1 mV.
-The table gives run S1. Every case ended in the same state at each corner,
+The table gives run E1. Every case ended in the same state at each corner,
 so one figure stands for all four.
 
 .. list-table::
@@ -35,57 +47,56 @@ so one figure stands for all four.
      - Outputs while held (V)
      - Kick reached (mV)
    * - tt
-     - 0.60
+     - 3.41
      - 0.0004
-     - 1.197
-     - 101.6
+     - 1.196
+     - 94.5
    * - slow_cold
-     - 6.73
+     - 9.59
      - 0.0002
-     - 1.078
-     - 99.2
+     - 1.077
+     - 92.0
    * - fast_hot
-     - 7.11
+     - 1.78
      - 0.0004
-     - 1.316
-     - 104.0
+     - 1.315
+     - 97.1
 
 The remaining input common-mode error is the static error of the CMFB loop,
-whose DC loop gain is about 20 dB.
+whose DC loop gain is about 21 dB.
 
 2. Range checks
 ---------------
 
 Every bench that holds the LO (conversion and supply before their AC
 analyses, if_response, offset in both phases, loop) checks the operating
-point first and stops its run when the op-amp tail current leaves 220 to
-880 uA, the TIA input common mode leaves 0.2 to 0.4 V or the output common
-mode leaves 0.4 to 0.8 V. The startup bench applies the same ranges at the
-end of each case. Run S1 printed the following from if_response.
+point first and stops its run when the op-amp's tail headroom (vdd less the
+tail node) leaves 0.15 to 0.9 V, the TIA input common mode leaves 0.2 to
+0.4 V or the output common mode leaves 0.4 to 0.8 V. With the input pair
+cut off the tail node rises to vdd. Only node voltages are probed, so the
+checks run on the extracted op-amp, whose tail node is labelled. The
+startup bench applies the same ranges at the end of each case. Run E1
+printed the following from if_response.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Tail current (uA)
+     - Tail headroom (V)
      - Input common mode (V)
      - Output common mode (V)
    * - tt
-     - 439.9
-     - 0.301
-     - 0.592
+     - 0.514
+     - 0.297
+     - 0.588
    * - slow_cold
-     - 424.9
-     - 0.318
-     - 0.629
+     - 0.311
+     - 0.315
+     - 0.625
    * - fast_hot
-     - 450.4
-     - 0.282
-     - 0.553
-
-While the benches were written, scratch copies of the CMFB with its
-feedback reversed and with cmc stuck off both stopped the loop and startup
-benches on these checks. Those copies are not kept as faults.
+     - 0.729
+     - 0.277
+     - 0.547
 
 3. Held-LO drive through the running quad
 -----------------------------------------
@@ -95,7 +106,7 @@ running quad's. A replica of the RF side (transconductor, Cc, LO buffers,
 quad and their wire loads) runs its LO with its TIA inputs held 10 mV apart
 at 0.3 V, and its mean differential current over 48 LO periods gives that
 resistance. It covers both the switched Cc-node capacitance and the LO
-overlap, which dominates. Run S1 gave these values.
+overlap, which dominates. Run E1 gave these values.
 
 .. list-table::
    :header-rows: 1
@@ -105,20 +116,20 @@ overlap, which dominates. Run S1 gave these values.
      - IF response 3 MHz over 10 kHz (dB)
      - IF flatness 3 MHz over 1 MHz (dB)
    * - tt
-     - 567
-     - -0.74
-     - -0.65
+     - 568
+     - -0.64
+     - -0.57
    * - slow_cold
-     - 829
-     - -0.70
-     - -0.62
+     - 821
+     - -0.63
+     - -0.55
    * - fast_hot
-     - 339
-     - -0.87
-     - -0.76
+     - 360
+     - -0.72
+     - -0.63
 
-At tt the direct tone gives 24.36 dB and the three-phase conversion gain
-24.48 dB, 0.12 dB apart.
+At tt the direct tone gives 24.94 dB and the three-phase conversion gain
+25.08 dB, 0.14 dB apart.
 
 4. Transconductor block
 -----------------------
@@ -126,7 +137,7 @@ At tt the direct tone gives 24.36 dB and the three-phase conversion gain
 The gm_block bench drives bias and transconductor from the 100 ohm source
 and loads each side with the 3 pF coupling capacitor into 50 ohm at 0.3 V,
 which stands in for the held quad and the TIA. gm is the current through Cc
-per volt of RF pin voltage, scaled to one side. Run B1 at tt printed:
+per volt of RF pin voltage, scaled to one side. Run X1 printed at tt:
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +171,7 @@ The lo_crossing bench runs both LO buffers into the quad with the quad's
 terminals held at 0.3 V. Turn-on is the gate voltage at which a replica
 switch with 50 mV across it draws 100 nA times W/L, source at 0.3 V and
 bulk at vss. The margin is an own row of the configuration, limit 50 mV.
-The tt line is from run B1 and the others from run S1.
+The figures are from run E1, with the buffers and the quad extracted.
 
 .. list-table::
    :header-rows: 1
@@ -172,48 +183,137 @@ The tt line is from run B1 and the others from run S1.
      - Switch Ron (ohm)
      - Buffer current (mA)
    * - tt
-     - 1036
+     - 1029
      - 779
-     - 257
+     - 250
      - 40.4
      - 1.53
    * - slow_cold
-     - 957
+     - 946
      - 856
-     - 101
+     - 89.7
      - 83.2
-     - 1.31
+     - 1.35
    * - fast_hot
-     - 1151
+     - 1145
      - 693
-     - 458
+     - 452
      - 29.4
-     - 1.76
+     - 1.72
 
 The large margin at fast_hot means a long overlap, which lowers the running
 quad's resistance (section 3) and costs conversion gain.
 
-6. Run time
------------
+6. Drawn blocks
+---------------
 
-In run S1 the spec check took 1035 s on 8 cores. One conversion run took
-332 s at tt, one supply run 331 s, the tone 151 s, and the fault's loop
-runs a few seconds each. The whole of ``.ci/run`` on a clean clone with an
-empty HOME, Python packages included, took 18.4 minutes of wall time and
-117 CPU minutes, and gave the same figures as run S1.
+Each drawn block has a configuration of kind analog with one row on the
+block alone. In run E1 each passed the kit's DRC deck with no error, and
+Magic's extraction matched its schematic in netgen. The rows were simulated
+on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - quad
+     - Switch on-resistance (ohm)
+     - at most 100
+     - 40.4
+     - 83.2
+     - 29.4
+   * - lo_buffer
+     - Crossing above switch turn-on, quad as load (mV)
+     - at least 50
+     - 235.8
+     - 88.8
+     - 434.3
+   * - tia_opamp
+     - Open-loop DC gain with the TIA's load (dB)
+     - at least 40
+     - 48.5
+     - 49.3
+     - 46.7
+   * - cmfb
+     - Pull-up current per volt of input common mode (mS)
+     - at least 3.2
+     - 8.47
+     - 8.82
+     - 7.99
+
+The limits come from the block's task in the mixer: a quad Ron above
+100 ohm costs conversion gain, a crossing under 50 mV can open every path,
+the TIA sets its transimpedance to Rf within 1% only with a gain of 100 or
+more, and the CMFB must cover the 63 uA spread of the pull-up current
+within the 20 mV of the start-up row. The lo_buffer row reads 1 to 18 mV
+below the mixer's crossing row (section 5). Its bench takes the quad from
+the schematic, where the mixer's takes the extracted quad.
+
+The extracted device counts below are Magic's, one transistor per finger,
+and the project's merge of parallel fingers, which is what the mixer
+simulates. Shorted dummies are counted as devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Schematic MOS
+     - Magic MOS
+     - Merged MOS
+     - Wiring (fF)
+   * - quad
+     - 20.8 x 8.2
+     - 4
+     - 64
+     - 4
+     - 108
+   * - lo_buffer
+     - 14.9 x 9.5
+     - 6
+     - 28
+     - 6
+     - 35
+   * - tia_opamp
+     - 156.5 x 164.9
+     - 13
+     - 265
+     - 17
+     - 1049
+   * - cmfb
+     - 68.0 x 57.4
+     - 11
+     - 92
+     - 13
+     - 276
+
+The project's rule measurement (``julquad/rules.py``) gave in run E1 a
+largest distance from N+ outside a well to a substrate tie of 3.0 um
+(quad), 2.9 um (lo_buffer), 8.2 um (tia_opamp) and 8.8 um (cmfb), against
+20 um. The smallest space beside a wide line was 0.33 um on Metal1
+(lo_buffer, rule 0.22 um) and 0.40 um on Metal2 (cmfb, rule 0.24 um). No
+block has a line that reaches the 10 um class or the TopMetal2 rule.
+
+The planted layout fault (the quad's lo_n strap stopping at the lower row)
+failed LVS in run E1, and the planted Miller fault failed the TIA phase
+margin row.
 
 7. Crossings of the specification's ranges
 ------------------------------------------
 
-Run X1 is ``make crossings`` of commit 63f2388, with the drawn quad, LO
-buffers, op-amp and CMFB simulated from their merged extraction. It runs
-each block's shortest bench in the configuration
-``signoff/crossings/crossings.toml``, which CI does not run. Besides the
-three corners of the specification it holds fast transistors at 1.08 V and
-70 C with bcs passives (fast_low), ss transistors with bcs passives at
-1.08 V and -10 C (ss_bcs), and ff transistors with wcs passives at 1.08 V
-and 70 C (ff_wcs). Every row held at every crossing, and no block stopped
-working, so no row was added.
+Run X1 runs each block's shortest bench in the configuration
+``signoff/crossings/crossings.toml``, which CI does not run, with the drawn
+quad, LO buffers, op-amp and CMFB simulated from their merged extraction.
+Besides the three corners of the specification it holds fast transistors at
+1.08 V and 70 C with bcs passives (fast_low), ss transistors with bcs
+passives at 1.08 V and -10 C (ss_bcs), and ff transistors with wcs passives
+at 1.08 V and 70 C (ff_wcs). Every row held at every crossing, and no block
+stopped working, so no row was added.
 
 .. list-table::
    :header-rows: 1
@@ -272,4 +372,60 @@ working, so no row was added.
 The IF flatness at ff_wcs is -0.87 dB, where the review found -1.00 dB on
 the earlier op-amp before extraction, so 0.63 dB remain to the limit. The
 offset bench runs its mismatch seeds at the three corners of the
-specification only, where its worst seed gave 5.17 mV at slow_cold.
+specification only.
+
+8. In-band linearity
+--------------------
+
+The two_tone bench (``make two-tone``) runs the whole mixer with two RF
+tones at fLO + 1.5 MHz and fLO + 2.25 MHz, so the IM3 products fall at
+0.75 MHz and 3 MHz, inside the IF band. Each level is one 1.33 us period of
+the tone spacing after 150 ns, at about -38 dBm and then -32 dBm a tone at
+the pins. The intercept is the pin power plus half the distance from the
+mean tone to each IM3 product, both products at both levels, and the
+figure is the worst of the four. The slope is the rise of each product over
+the 6 dB step, in dB per dB. Run T1, with the drawn core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - IM3 at -38 dBm (dBc)
+     - IM3 at -32 dBm (dBc)
+     - Slope, 0.75 and 3 MHz
+     - Intercept, worst (dBm)
+   * - tt
+     - 25.39
+     - -76.1, -77.0
+     - -64.5, -64.5
+     - 2.92, 3.07
+     - -0.17
+   * - slow_cold
+     - 26.05
+     - -81.8, -80.4
+     - -68.3, -67.1
+     - 3.24, 3.20
+     - 1.27
+   * - fast_hot
+     - 23.73
+     - -68.2, -74.3
+     - -57.0, -58.8
+     - 2.86, 3.56
+     - -4.11
+
+Every corner reaches -5 dBm, with 0.9 dB to spare at fast_hot. At
+-26 dBm a tone the outputs clip at every corner (failure note 6.1), so the
+intercept holds only for the small-signal range that the bench uses. The
+block runs that found the cause, and the three attempts, are in the design
+failure notes, section 6.
+
+9. Run time
+-----------
+
+In run E1 the whole of ``.ci/run`` took 15.0 minutes of wall time on 8 cores,
+Python packages and the layouts included, and the mixer's spec check
+850 s. The block configurations run beside the mixer's and took under
+a minute each. Simulating the drawn core merged keeps the extracted mixer
+at 63 MOS against 57 on the schematic, where Magic's netlists as they are
+would give 494 (the benches' quad replica comes on top in each view).
