@@ -97,7 +97,7 @@ gm-block: all setup
 lo-crossing: all setup
 	signoff sim signoff/julquad.toml lo_crossing --corner tt
 
-# The three corners run side by side, for about 45 minutes.
+# The three corners run side by side, for about 20 minutes.
 two-tone: all setup
 	signoff sim signoff/julquad.toml two_tone
 

@@ -54,7 +54,8 @@ xcfn    vg_n if_p      cap_cmim w=57.6u l=57.6u m=1
 * input capacitor, 10 pF, takes the currents at 2 fLO and above
 xcin    vg_p vg_n      cap_cmim w=81.6u l=81.6u m=1
 
-* estimated wire loads until the core is drawn
+* Estimates of the routes between the drawn cells and to the feedback
+* network, the input capacitor and the IF pins, none of which are drawn
 xwvgp   vg_p vss  cparasitic c=20f
 xwvgn   vg_n vss  cparasitic c=20f
 xwifp   if_p vss  cparasitic c=20f

@@ -90,7 +90,7 @@ make sim
 | `make sim` | conversion bench at tt |
 | `make gm-block` | transconductor block bench at tt (gm and current per side) |
 | `make lo-crossing` | LO buffer bench at tt (phase crossing less switch turn-on) |
-| `make two-tone` | whole-mixer two-tone at the three corners and two levels, about 45 minutes |
+| `make two-tone` | whole-mixer two-tone at the three corners and two levels, about 20 minutes |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make rules` | LU.b and the wide-metal spacings on every drawn block |
 | `make pictures` | PNG pictures of the drawn blocks into `doc/layout/` |
