@@ -47,20 +47,17 @@ def logical_lines(text):
 
 
 def parse_device(line):
-    """An X line of a kit MOS: name, terminals d g s b, model, parameters."""
+    """An X line: name, its nodes, its model and its parameters."""
     fields = line.split()
     nodes = [field for field in fields[1:] if "=" not in field]
-    if len(nodes) != 5:
-        raise NetlistError(f"expected four terminals and a model: {line!r}")
+    if not nodes:
+        raise NetlistError(f"no model on {fields[0]}")
     parameters = {}
     for field in fields[1:]:
         if "=" in field:
             key, _, text = field.partition("=")
             parameters[key.lower()] = text
-    for key in ("w", "l"):
-        if key not in parameters:
-            raise NetlistError(f"no {key} on {fields[0]}")
-    return fields[0], nodes[:4], nodes[4], parameters
+    return fields[0], nodes[:-1], nodes[-1], parameters
 
 
 def is_mos(model):
@@ -72,8 +69,8 @@ def merge(text):
     """Merge the parallel fingers of each MOS; return the netlist text.
 
     Fingers merge when model, gate, bulk, the pair of drain and source, w and
-    l agree. The merged device has the summed width, one finger per merged
-    device (ng) and the summed junction areas and perimeters.
+    l agree. The merged device has the summed width, as many fingers (ng) as
+    it merged, and the summed junction areas and perimeters.
     """
     lines = logical_lines(text)
     if not any(line.lower().startswith(".subckt") for line in lines):
@@ -88,10 +85,16 @@ def merge(text):
             continue
         # Resistors and capacitors of the kit are X lines too, and pass as
         # they are.
-        if not is_mos([field for field in line.split() if "=" not in field][-1]):
+        name, nodes, model, parameters = parse_device(line)
+        if not is_mos(model):
             output.append(line)
             continue
-        name, (drain, gate, source, bulk), model, parameters = parse_device(line)
+        if len(nodes) != 4:
+            raise NetlistError(f"expected four terminals and a model: {line!r}")
+        for key in ("w", "l"):
+            if key not in parameters:
+                raise NetlistError(f"no {key} on {name}")
+        drain, gate, source, bulk = nodes
         if int(value(parameters.get("ng", "1"))) != 1 or value(parameters.get("m", "1")) != 1:
             raise NetlistError(f"{name} is not a single finger")
         width, length = value(parameters["w"]), value(parameters["l"])
