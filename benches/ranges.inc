@@ -8,9 +8,9 @@
 .include range_limits.inc
 
 .control
-save v(xdut.vg_p) v(xdut.vg_n) v(if_p) v(if_n) v(vdd) v(xdut.xamp.tail)
+save v(xdut.vg_p) v(xdut.vg_n) v(if_p) v(if_n) v(vdd) v(xdut.xif.xamp.tail)
 op
-let tail_headroom_v = v(vdd) - v(xdut.xamp.tail)
+let tail_headroom_v = v(vdd) - v(xdut.xif.xamp.tail)
 let input_cm_v      = (v(xdut.vg_p) + v(xdut.vg_n))/2
 let output_cm_v     = (v(if_p) + v(if_n))/2
 echo "tail_headroom_v = $&tail_headroom_v"

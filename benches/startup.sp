@@ -118,12 +118,12 @@ foreach case 1 2 3 4
   end
   reset
   save v(xdut.vg_p) v(xdut.vg_n) v(if_p) v(if_n) v(xdut.xrf.gm_p) v(xdut.xrf.gm_n) v(xdut.vref) v(vdd)
-  save v(xdut.xamp.tail)
+  save v(xdut.xif.xamp.tail)
   tran 10n $&tcase 0 50n
 
   let in_cm  = (v(xdut.vg_p) + v(xdut.vg_n))/2
   let out_cm = (v(if_p) + v(if_n))/2
-  let tail_headroom = v(vdd) - v(xdut.xamp.tail)
+  let tail_headroom = v(vdd) - v(xdut.xif.xamp.tail)
   let in_end   = -1
   let out_end  = -1
   let tail_end = -1

@@ -170,3 +170,44 @@ at the corner given, with tones at fLO + 1.5 MHz and fLO + 2.25 MHz (IM3 at
    An early CMFB drawing had the middle of its sense and reference rows
    more than 20 um from a well tie. A ring of ties now surrounds the
    common-centroid array.
+
+8. Input noise
+--------------
+
+The figures below come from the model bench's TIA block (the TIA alone with
+the running quad's resistance at its inputs, ``benches/model/tia.inc``) at
+fast_hot, with the netlist changed as stated and every other fitted value
+of the model kept. The whole estimate is the model's ``noise_nv``.
+
+8.1 Input noise of 5.10 nV/rtHz at fast_hot
+   The stretch limit is 4 nV/rtHz. The RF side gives 1.98 nV/rtHz and the
+   TIA 4.70 nV/rtHz. At fast_hot the LO overlap brings the running quad's
+   resistance down to 360 ohm (568 ohm at tt), so the op-amp's noise gain
+   1 + 2 Rf / rsc is about 16. Per device, the TIA's output noise power at
+   1 MHz is 42% from the first-stage NMOS loads (20 um by 0.5 um, mostly
+   flicker noise), 37% from the input pair, 16% from the running
+   resistance itself, 3% from the level-shift sinks and 3% from Rf.
+
+8.2 Attempt 1: first-stage loads 80 um by 2 um
+   The same W/L keeps the operating point, and the larger gate area cuts
+   the loads' flicker noise. The estimate fell to 4.43 nV/rtHz at fast_hot
+   (3.13 nV/rtHz at tt), and the TIA's worst output intercept rose from
+   5.0 V to 7.7 V.
+
+8.3 Attempt 2: loads as in attempt 1 and 1.5 times the tail current
+   The op-amp's tail mirror in the bias block drawn 6 um wide instead of
+   4 um. The estimate fell to 4.21 nV/rtHz. Twice the tail current pulled
+   the TIA input common mode down to 0.14 V, outside its 0.2 to 0.4 V
+   range, so the tail cannot grow further without a new input stage.
+
+8.4 Attempt 3: the running resistance of tt at fast_hot
+   With the loads of attempt 1 and 568 ohm in place of 360 ohm, standing
+   for an LO overlap as short at fast_hot as at tt, the estimate is
+   3.59 nV/rtHz (4.01 nV/rtHz with the loads as drawn). The overlap is
+   what sets the noise gain. With a 50% LO, the phases must cross at least
+   50 mV above the switch turn-on voltage at slow_cold (90 mV now), and a
+   buffer skew that does so gives fast_hot its long overlap, because the
+   turn-on voltage falls from 79% of vdd at slow_cold to 53% at fast_hot.
+   The 25% duty-cycle LO of later work has no overlap. Until then the row
+   stands unmet at fast_hot with the design's 5.10 nV/rtHz, and none of the
+   attempts was drawn.

@@ -34,7 +34,8 @@ THREE_PHASE = ["three_phase_lo_hz", "three_phase_step0_s", "three_phase_step1_s"
                "three_phase_order", "rf_source_mv", "if_ratio_db"]
 
 
-def three_phase_gain(folder):
+def three_phase_record(folder):
+    """Three-phase fit of a conversion record and the held-LO IF ratio in dB."""
     settings = read_figures(folder / "run.log", THREE_PHASE)
     record = read_wrdata(folder / "three_phase.dat")
     for column in ("if_diff", "rf_diff"):
@@ -50,7 +51,11 @@ def three_phase_gain(folder):
         settle=settings["three_phase_settle_s"],
         periods=int(periods),
         order=int(settings["three_phase_order"]))
+    return result, settings
 
+
+def three_phase_gain(folder):
+    result, settings = three_phase_record(folder)
     say("if_amplitude_mv", 1e3 * result.amplitude)
     say("if_offset_running_mv", 1e3 * result.offset)
     say("pin_amplitude_mv", 1e3 * result.pin_amplitude)

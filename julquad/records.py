@@ -17,10 +17,12 @@ class RecordError(ValueError):
 # Reading
 # ----------------------------------------------------------------------------
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of column name to array, with "time" first.
+    Returns a dict of column name to array, with the scale first ("time",
+    "frequency" for AC and noise, "v-sweep" for a DC sweep), which must
+    increase.
     """
     path = Path(path)
     if not path.is_file():
@@ -30,8 +32,8 @@ def read_wrdata(path):
         raise RecordError(f"{path}: empty record")
 
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise RecordError(f"{path}: first line is not a header starting with time")
+    if not names or names[0] != scale:
+        raise RecordError(f"{path}: first line is not a header starting with {scale}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -48,7 +50,7 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path}: a value is not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise RecordError(f"{path}: time does not increase")
+        raise RecordError(f"{path}: {scale} does not increase")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

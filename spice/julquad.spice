@@ -29,21 +29,16 @@ xwccn   cc_n vss  cparasitic c=10f
 .ends julquad_rf
 
 * ----------------------------------------------------------------------------
-* Mixer
+* TIA: op-amp, CMFB, feedback network and input capacitor
 * ----------------------------------------------------------------------------
+* Kept as its own level so that the model can run the TIA alone. The op-amp
+* outputs (amp_p, amp_n) and the IF pins are separate ports, so the top level
+* can place the loop bench's test points between them. A deck that runs the
+* TIA alone connects each pair to one net.
 
-.subckt julquad rf_p rf_n lo_p lo_n if_p if_n ibias vdd vss
-xbias   ibias ib_gm ib_amp_p ib_amp_n ib_cmfb vref vdd vss  bias
-xrf     rf_p rf_n lo_p lo_n vg_p vg_n ib_gm vdd vss         julquad_rf
-
-* TIA
+.subckt julquad_if vg_p vg_n amp_p amp_n if_p if_n ib_amp_p ib_amp_n ib_cmfb vref vdd vss
 xamp    vg_p vg_n amp_p amp_n cmc ib_amp_p ib_amp_n vdd vss tia_opamp
 xcmfb   vg_p vg_n vref cmc ib_cmfb vdd vss                  cmfb
-
-* Zero-volt test points at which the loop bench breaks both TIA loops. They
-* are plain wires in every other bench.
-vloop_p amp_p if_p 0
-vloop_n amp_n if_n 0
 
 * feedback, Rf 2.7 kohm and Cf 5 pF for a pole near 12 MHz
 xrfp    vg_p if_n vss  rppd w=1u l=10.2u b=0 m=1
@@ -60,5 +55,19 @@ xwvgp   vg_p vss  cparasitic c=20f
 xwvgn   vg_n vss  cparasitic c=20f
 xwifp   if_p vss  cparasitic c=20f
 xwifn   if_n vss  cparasitic c=20f
+.ends julquad_if
 
+* ----------------------------------------------------------------------------
+* Mixer
+* ----------------------------------------------------------------------------
+
+.subckt julquad rf_p rf_n lo_p lo_n if_p if_n ibias vdd vss
+xbias   ibias ib_gm ib_amp_p ib_amp_n ib_cmfb vref vdd vss  bias
+xrf     rf_p rf_n lo_p lo_n vg_p vg_n ib_gm vdd vss         julquad_rf
+xif     vg_p vg_n amp_p amp_n if_p if_n ib_amp_p ib_amp_n ib_cmfb vref vdd vss  julquad_if
+
+* Zero-volt test points at which the loop bench breaks both TIA loops. They
+* are plain wires in every other bench.
+vloop_p amp_p if_p 0
+vloop_n amp_n if_n 0
 .ends julquad
