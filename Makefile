@@ -25,7 +25,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 .SECONDARY:
 
-.PHONY: all setup sim test pytest rules signoff gm-block lo-crossing two-tone crossings pictures clean
+.PHONY: all setup sim test pytest rules signoff gm-block lo-crossing two-tone crossings pictures curves clean
 
 all: $(NETLISTS) $(LAYOUTS) $(MERGED)
 
@@ -83,6 +83,14 @@ build/merged/%.spice: build/extracted/%.spice julquad/merge.py | setup
 # Pictures of the drawn blocks for the documents, committed
 pictures: $(LAYOUTS) setup
 	$(PYTHON) layout/snapshot.py --folder doc/layout $(LAYOUTS)
+
+# Datasheet curves, committed, from a finished run that holds the model
+# bench: make curves RUN=E2 FOLDER=build/signoff/julquad
+FOLDER ?= build/signoff/julquad
+
+curves: setup
+	@test -n "$(RUN)" || { echo "name the run: make curves RUN=NAME"; exit 1; }
+	$(PYTHON) -m julquad.datasheet $(FOLDER) --run $(RUN) --out doc/datasheet
 
 # ----------------------------------------------------------------------------
 # Simulation

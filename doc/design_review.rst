@@ -41,8 +41,9 @@ run that covers it. Serious findings carry an S.
      - serious
      - a1 and a3 are the current delivered through Cc into the held quad with
        the TIA input capacitor in place, against the RF pin voltage.
-     - model_agreement, and a model unit test with a known output impedance
-       (the model is not built yet and stands in the pending list)
+     - model_agreement at every corner (0.06 to 0.26 dB in run M1), and
+       the RF-side fit's unit test with a known output impedance and switch
+       resistance (``tests/test_rf_side.py``)
    * - S3
      - With the output common mode at vdd/2 and fixed sinks, the TIA input
        sits near 0.21 V at slow_cold. A start-up overshoot can cut the PMOS
@@ -79,7 +80,10 @@ run that covers it. Serious findings carry an S.
      - moderate
      - Input devices of at least 4 mS each and a 3.0 nV/rtHz budget with the
        op-amp at its running gain.
-     - input_noise from the model (not built yet, pending)
+     - input_noise from the model at every corner: 3.52, 2.86 and
+       5.10 nV/rtHz in run M1, so the stretch limit is missed at fast_hot,
+       where the LO overlap raises the noise gain (failure notes 8.1 to
+       8.4, pending list)
    * - 7
      - At a 0.21 V input common mode the level-shift sinks needed gm/ID near
        12, which gave about 5 mV of offset sigma.
@@ -113,7 +117,9 @@ run that covers it. Serious findings carry an S.
        the TIA alone, with IM3 products near 3 MHz, the running quad's
        equivalent resistance at its inputs and the full IF load, at each
        corner.
-     - iip3 from the model (not built yet, pending)
+     - iip3 from the model at every corner, worst -2.82 dBm at fast_hot in
+       run M1, with the TIA's term fitted at IM3 products from 0.5 to
+       3 MHz
    * - R2
      - Magic extracts one transistor a finger and the extraction is
        simulated as it is. The core drawn with the schematic's fingers
@@ -138,7 +144,7 @@ run that covers it. Serious findings carry an S.
        and a shorter nulling resistor that keeps both loop margins.
      - ``make two-tone`` at three corners with the IM3 slope printed,
        worst intercept -4.11 dBm at fast_hot (run T1 of the verification
-       runs); the model's IIP3 later
+       runs), and the model's iip3 row at every corner
    * - R4
      - Each of the 15 supply runs repeats the whole three-phase transient
        with the quad replica held in it, 83% of the CI run.

@@ -21,6 +21,11 @@ The figures below come from these runs, all on 2026-12-25:
   The records were read again by the post-processing of commit fd5aeab,
   which takes the window from the tone frequencies.
 
+- run M1, ``signoff sim signoff/julquad.toml model`` of commit 42f3d5b,
+  the model bench on the extracted view at the three corners;
+- run MS1, ``signoff sim signoff/julquad.toml model --schematic`` of the
+  same commit, the model fitted on the schematic view.
+
 The circuits and benches of commit 63f2388 differ from those of 046ed95
 only in the start of the three-phase record (150 ns there, 30 ns here),
 which moved the conversion gain by 0.01 dB or less, and in the planted
@@ -429,3 +434,159 @@ Python packages and the layouts included, and the mixer's spec check
 a minute each. Simulating the drawn core merged keeps the extracted mixer
 at 63 MOS against 57 on the schematic, where Magic's netlists as they are
 would give 494 (the benches' quad replica comes on top in each view).
+
+10. Model
+---------
+
+The model bench (``julquad/model_bench.py``) runs three block decks and the
+three-phase conversion at each corner, fits the blocks and prints the
+model's figures beside the transistors' gain. Run M1 gave the values below.
+The extracted view is the one that the sign-off judges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Conversion factor abs(c1)/2
+     - 0.6325
+     - 0.6332
+     - 0.6307
+   * - Folding weights abs(c3/c1)^2, abs(c5/c1)^2
+     - 0.100, 0.029
+     - 0.102, 0.031
+     - 0.096, 0.025
+   * - Running quad resistance (ohm)
+     - 568.2
+     - 821.0
+     - 360.3
+   * - abs(a1) (mS)
+     - 6.166
+     - 5.820
+     - 6.132
+   * - RF side's own intercept (dBm)
+     - 21.08
+     - 5.18
+     - 19.20
+   * - TIA's worst output intercept (V)
+     - 9.43
+     - 9.00
+     - 4.99
+   * - abs(Z) at 3 MHz (kohm)
+     - 4.531
+     - 5.100
+     - 3.789
+   * - Model gain, 2.403 GHz to 3 MHz (dB)
+     - 24.94
+     - 25.48
+     - 23.32
+   * - Transistors' conversion gain (dB)
+     - 25.08
+     - 25.74
+     - 23.37
+   * - Model less transistors (dB)
+     - -0.13
+     - -0.26
+     - -0.06
+   * - In-band IIP3 (dBm), worst product
+     - 1.18 at 3 MHz
+     - -0.89 at 3 MHz
+     - -2.82 at 0.5 MHz
+   * - Input noise at 1 MHz, RF side, TIA, total (nV/rtHz)
+     - 1.83, 3.01, 3.52
+     - 1.70, 2.29, 2.86
+     - 1.98, 4.70, 5.10
+
+The ideal square-wave switch gives a conversion factor of 2/pi (0.637) and
+folding weights of 1/9 and 1/25. The quad's switches overlap at every
+edge, so the weights come out a little lower. With a fixed skew the LO
+overlap is longest at fast_hot, which gives the lowest running resistance,
+the lowest transimpedance at 3 MHz and the highest noise gain there.
+
+Each fit was checked against its record. The switching function agrees to
+5e-7 between two halves of its 48 LO periods. The RF side's three levels
+(20, 40 and 60 mV at the source) fit I/A = a1 + (3/4) a3 A^2 within 2e-5
+of I/A, and a1 moves by less than 1e-3 between two windows of 24 periods.
+The TIA's IM3 products sit at least 57 dB above the numerical floor (a
+halved step moved them by -57 dB or less), its slopes between the two
+levels are 3.12 to 3.34 dB per dB, and the rppd resistors made exactly
+4kTR in its .noise. The RF side deck runs with reltol 1e-5, since at tt
+its compression is near 1e-4 and the header's 1e-4 moved i_d/v_pin by as
+much from level to level.
+
+One model run takes 420 to 456 s of CPU a corner, of which the three-phase
+conversion takes about 270 s, the RF side 60 s, the switching deck 10 s
+and the TIA 6 s.
+
+The planted tail mirror fault (``tests/faults/tail_mirror_width.patch``)
+leaves the op-amp about a tenth of its tail current. In the faults check of
+commit 42f3d5b the model gave -16.48 dBm at slow_cold and -7.94 dBm at
+fast_hot, with the conversion gain down to 17.1 and 13.6 dB, and at tt the
+three-phase routine refused the record, because the starved TIA no longer
+held its virtual ground and the RF pins stopped following the phase steps.
+The iip3 row failed, which is the catch.
+
+11. Model against the whole-mixer two-tone
+------------------------------------------
+
+The table sets the model's worst in-band intercept (run M1) beside the
+whole-mixer two-tone of run T1, and the TIA alone beside the whole mixer at
+T1's tones (fLO + 1.5 MHz and fLO + 2.25 MHz) and T1's output level at
+-32 dBm a tone. The TIA-alone figures come from the model's TIA deck with
+the tone spacing set to 0.75 MHz, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Model, worst product (dBm)
+     - 1.18
+     - -0.89
+     - -2.82
+   * - Whole-mixer two-tone, run T1 (dBm)
+     - -0.17
+     - 1.27
+     - -4.11
+   * - Model less T1 (dB)
+     - 1.35
+     - -2.16
+     - 1.29
+   * - Model with the TIA's term alone (dBm)
+     - 1.23
+     - 0.29
+     - -2.79
+   * - IM3 of the TIA alone, 0.75 and 3 MHz (dBc)
+     - -66.8, -66.6
+     - -65.5, -64.6
+     - -58.5, -59.1
+   * - IM3 of the whole mixer in T1, 0.75 and 3 MHz (dBc)
+     - -64.5, -64.5
+     - -68.3, -67.1
+     - -57.0, -58.8
+
+At tt and fast_hot the model lies 1.35 and 1.29 dB above T1. There the RF
+side's term is about 20 dB under the TIA's and adds 0.05 dB, and the whole
+mixer makes 0.3 to 2.3 dB more IM3 than its TIA alone at the same tones and
+output swing. In the mixer the TIA inputs also carry the commutated
+currents at 2 fLO and above, which the TIA-alone fit does not have, and
+T1's slopes of 2.86 to 3.56 dB per dB show a second contribution beside the
+third order. Neither was traced further.
+
+At slow_cold the model lies 2.16 dB under T1. The whole mixer there makes
+2.5 to 2.8 dB less IM3 than its TIA alone, so a second product must partly
+cancel the TIA's. The RF side's own intercept is lowest at this corner
+(+5.2 dBm, 9 to 10 dB under the TIA's term), and the model adds it in phase
+with the TIA's. With the fitted phases (the RF side's product lies 27 deg
+from the TIA's) the model gives -0.80 dBm, and with the TIA's term alone
++0.29 dBm, 1.0 dB from T1. The in-phase sum is kept, because the phase of
+the RF side's product in the two-tone mixer differs from that of its
+single-tone fit, and the sum is the lower bound. Every model figure stays
+above the -10 dBm limit by 7.2 dB or more.
+
+The model's gain and intercept against IF are curves of the datasheet
+(``doc/datasheet.rst``, section 5).

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from julquad import model
-from julquad.records import RecordError
+from julquad.records import RecordError, dbm_into
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -74,15 +74,11 @@ class Fitted:
                                         self.transimpedance, f_if)
 
     def intercepts_dbm(self):
-        """Input intercept at each IM3 product frequency."""
-        rows = []
-        for frequency, oip3 in self.products:
-            tones = self.product_tones[frequency]
-            gain_tones = math.sqrt(self.gain(tones[0]) * self.gain(tones[1]))
-            amplitude = model.input_intercept(self.a1, self.a3, gain_tones,
-                                              self.gain(frequency), oip3)
-            rows.append((frequency, 10 * math.log10(amplitude ** 2 / 200.0 / 1e-3)))
-        return rows
+        """Input intercept (dBm) at each IM3 product frequency."""
+        intercepts = model.product_intercepts(self.a1, self.a3, self.gain, self.products,
+                                              self.product_tones.items())
+        return [(frequency, dbm_into(amplitude, model.SOURCE_OHMS))
+                for amplitude, frequency in intercepts]
 
     def noise_nv(self, frequency):
         """RF-side and TIA input noise (nV/rtHz) at IF frequencies."""
@@ -159,9 +155,7 @@ def draw(run_folder, run, out):
     for corner, fit in fitted.items():
         gains = [fit.gain_db(frequency) for frequency in GAIN_IFS]
         axes.plot(GAIN_IFS / 1e6, gains, color=COLOURS[corner], label=f"model, {corner}")
-        point = values.get(("conversion_gain", corner))
-        if point is not None:
-            axes.plot([3.0], [point], "o", color=COLOURS[corner])
+        axes.plot([3.0], [fit.figures["transistor_gain_db"]], "o", color=COLOURS[corner])
     tone = values.get(("tone_gain", "tt"))
     if tone is not None:
         axes.plot([3.0], [tone], "s", color=COLOURS["tt"], fillstyle="none",
@@ -183,7 +177,7 @@ def draw(run_folder, run, out):
     save(plot, out / "if_response.png", run)
 
     # intercept against IF
-    plot, axes = figure(pyplot, "In-band IIP3 from the model", "IM3 product (MHz)",
+    plot, axes = figure(pyplot, "In-band IIP3 from the model", "IF of the IM3 product (MHz)",
                         "IIP3 (dBm)")
     for corner, fit in fitted.items():
         rows = fit.intercepts_dbm()

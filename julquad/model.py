@@ -6,6 +6,7 @@ import math
 
 import numpy as np
 
+from julquad.bench import whole_periods
 from julquad.records import RecordError
 
 SOURCE_OHMS = 100.0
@@ -14,13 +15,6 @@ SOURCE_OHMS = 100.0
 def pin_amplitude(dbm):
     """Differential pin amplitude (V) of a tone of this power into 100 ohm."""
     return math.sqrt(2.0 * SOURCE_OHMS * 1e-3 * 10.0 ** (dbm / 10.0))
-
-
-def whole_periods(window, frequency):
-    periods = window * frequency
-    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6 * periods:
-        raise RecordError(f"a {window:g} s window holds {periods:.6g} periods of {frequency:g} Hz")
-    return int(round(periods))
 
 
 # ----------------------------------------------------------------------------
@@ -139,6 +133,23 @@ def input_intercept(a1, a3, gain_tones, gain_product, tia_oip3):
     rf_term = 0.75 * abs(a3 / a1) * gain_product / gain_tones
     tia_term = (gain_tones / tia_oip3) ** 2
     return 1.0 / math.sqrt(rf_term + tia_term)
+
+
+def product_intercepts(a1, a3, gain, products, product_tones):
+    """Input intercept (pin amplitude) at each IM3 product.
+
+    gain(f) is the pin-to-IF gain at an IF frequency, products holds
+    (frequency, TIA output intercept) and product_tones the two tones of
+    each product. Returns (amplitude, frequency) pairs.
+    """
+    tones_of = dict(product_tones)
+    intercepts = []
+    for frequency, oip3 in products:
+        tones = tones_of[frequency]
+        gain_tones = math.sqrt(gain(tones[0]) * gain(tones[1]))
+        intercepts.append((input_intercept(a1, a3, gain_tones, gain(frequency), oip3),
+                           frequency))
+    return intercepts
 
 
 def worst(values):

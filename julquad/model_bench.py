@@ -168,13 +168,8 @@ def run(corner):
 
     gain_db = model.conversion_gain_db(switching_fit.samples, F_LO, rf.a1, rf.a3,
                                        transimpedance, GAIN_IF)
-    intercepts = []
-    tones_of = dict(tia_fit.product_tones)
-    for product, oip3 in tia_fit.products:
-        tones = tones_of[product]
-        gain_tones = math.sqrt(gain(tones[0]) * gain(tones[1]))
-        amplitude = model.input_intercept(rf.a1, rf.a3, gain_tones, gain(product), oip3)
-        intercepts.append((amplitude, product))
+    intercepts = model.product_intercepts(rf.a1, rf.a3, gain, tia_fit.products,
+                                          tia_fit.product_tones)
     intercept, intercept_frequency = model.worst(intercepts)
 
     tia_output = float(np.interp(NOISE_IF, tia_fit.noise_frequency, tia_fit.noise_output))

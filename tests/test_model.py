@@ -109,6 +109,21 @@ def test_tia_cubic_in_the_time_domain_matches_its_intercept():
         model.input_intercept(a1, 0.0, gain, gain, 2.0), rel=0.01)
 
 
+def test_each_product_takes_the_gain_of_its_own_tones():
+    def gain(frequency):
+        return {1.0e6: 20.0, 1.5e6: 10.0, 0.5e6: 40.0, 2.0e6: 5.0}[frequency]
+    products = [(0.5e6, 2.0), (2.0e6, 4.0)]
+    tones = [(0.5e6, (1.0e6, 1.5e6)), (2.0e6, (1.0e6, 1.5e6))]
+    rows = model.product_intercepts(1e-3, -4.0 / 3.0 * 1e-3, gain, products, tones)
+    gain_tones = math.sqrt(20.0 * 10.0)
+    assert rows[0] == (pytest.approx(model.input_intercept(1e-3, -4 / 3 * 1e-3, gain_tones, 40.0,
+                                                           2.0)), 0.5e6)
+    assert rows[1] == (pytest.approx(model.input_intercept(1e-3, -4 / 3 * 1e-3, gain_tones, 5.0,
+                                                           4.0)), 2.0e6)
+    assert model.worst(rows)[1] == 0.5e6
+    assert model.worst(rows[::-1])[1] == 0.5e6
+
+
 def test_worst_in_both_orders():
     assert model.worst([(-3.0, "a"), (-7.0, "b")]) == (-7.0, "b")
     assert model.worst([(-7.0, "b"), (-3.0, "a")]) == (-7.0, "b")

@@ -17,30 +17,29 @@ A pseudo-differential pair of split-gate CMOS inverters turns the RF voltage int
 
 ## 1. Results
 
-The table below gives the specification's rows on two views at each corner. The schematic view simulates every block from its xschem schematic, with estimated loads for the routes between the cells. The extracted view simulates the drawn quad, LO buffers, TIA op-amp and CMFB from their extraction with parallel fingers merged, and the transconductor and bias block from their schematics. Schematic figures are from run S2, `signoff sim signoff/julquad.toml BENCH --schematic` for each row's bench, of commit 63f2388. Extracted figures are from run E1, `.ci/run` on a clean clone of commit 046ed95 with an empty HOME, whose `signoff run signoff/julquad.toml` signs off that view. Rows over mismatch give the worst of five fixed seeds at each corner.
+The datasheet, `doc/datasheet.rst`, gives every row of the specification on the extracted view, the schematic view and the model at each corner, with the runs that made them, and the main curves. The table below gives the worst corner of each row on the views that the sign-off judges. Transistor rows are from run E1, `.ci/run` on a clean clone of commit 046ed95 with an empty HOME, whose circuits are those of today. Model rows are from run M1, `signoff sim signoff/julquad.toml model` of commit 42f3d5b. The extracted view simulates the drawn quad, LO buffers, TIA op-amp and CMFB from their extraction with parallel fingers merged, and the transconductor and bias block from their schematics. The model is fitted from block simulations of that view at the same corner.
 
-| Row | Limit | Schematic tt | Schematic slow_cold | Schematic fast_hot | Extracted tt | Extracted slow_cold | Extracted fast_hot |
-|---|---|---|---|---|---|---|---|
-| Conversion gain at 3 MHz IF (dB) | at least 18 | 25.10 | 25.81 | 23.32 | 25.08 | 25.74 | 23.37 |
-| Direct 2.403 GHz tone to 3 MHz (dB) | at least 18 | 24.98 | not run | not run | 24.94 | not run | not run |
-| IF response, 3 MHz against 1 MHz (dB) | within 1.5 | -0.58 | -0.55 | -0.66 | -0.57 | -0.55 | -0.63 |
-| Supply rejection at 1 MHz, worst seed (dB) | at least 34 | 70.80 | 63.15 | 72.17 | 71.14 | 64.98 | 71.95 |
-| Differential IF offset, worst seed (mV) | at most 25 | 4.39 | 4.90 | 3.88 | 4.55 | 5.17 | 3.90 |
-| TIA loop phase margin (deg) | at least 55 | 97.85 | 91.00 | 84.79 | 97.55 | 88.96 | 84.80 |
-| CMFB loop phase margin (deg) | at least 50 | 64.49 | 71.13 | 58.65 | 65.18 | 71.87 | 59.28 |
-| Start-up, input common mode against vref (mV) | at most 20 | 0.14 | 6.60 | 5.57 | 3.41 | 9.59 | 1.78 |
-| Start-up, transconductor outputs (mV) | at most 20 | 0.0004 | 0.0002 | 0.0004 | 0.0004 | 0.0002 | 0.0004 |
-| Supply current (mA) | at most 7 | 5.17 | not run | not run | 5.17 | not run | not run |
-| LO crossing above switch turn-on (mV), own row | at least 50 | 257.2 | 100.9 | 458.3 | 250.1 | 89.67 | 452.0 |
-| LO leakage at the RF pins (dBm), stretch | at most -60 | -265.5 | -271.9 | -261.2 | -90.13 | -84.31 | -92.89 |
-| In-band IIP3 from the model (dBm) | at least -10 | not built | not built | not built | not built | not built | not built |
-| Model against transistors (dB) | at most 1 | not built | not built | not built | not built | not built | not built |
-| Input noise at 1 MHz (nV/rtHz), stretch | at most 4 | not built | not built | not built | not built | not built | not built |
-| Whole-mixer two-tone intercept (dBm), run T1, not a row | | not run | not run | not run | -0.17 | 1.27 | -4.11 |
+| Row | Limit | Worst | Corner | View |
+|---|---|---|---|---|
+| Conversion gain at 3 MHz IF (dB) | at least 18 | 23.37 | fast_hot | extracted |
+| Direct 2.403 GHz tone to 3 MHz (dB) | at least 18 | 24.94 | tt only | extracted |
+| IF response, 3 MHz against 1 MHz (dB) | within 1.5 | -0.63 | fast_hot | extracted |
+| Supply rejection at 1 MHz, worst seed (dB) | at least 34 | 64.98 | slow_cold | extracted |
+| Differential IF offset, worst seed (mV) | at most 25 | 5.17 | slow_cold | extracted |
+| TIA loop phase margin (deg) | at least 55 | 84.80 | fast_hot | extracted |
+| CMFB loop phase margin (deg) | at least 50 | 59.28 | fast_hot | extracted |
+| Start-up, input common mode against vref (mV) | at most 20 | 9.59 | slow_cold | extracted |
+| Start-up, transconductor outputs (mV) | at most 20 | 0.0004 | tt | extracted |
+| Supply current (mA) | at most 7 | 5.17 | tt only | extracted |
+| In-band IIP3 (dBm) | at least -10 | -2.82 | fast_hot | model |
+| Model against transistors, conversion gain (dB) | at most 1 | 0.26 | slow_cold | model |
+| Input noise at 1 MHz (nV/rtHz), stretch | at most 4 | 5.10, missed | fast_hot | model |
+| LO leakage at the RF pins (dBm), stretch | at most -60 | -84.31 | slow_cold | extracted |
+| LO crossing above switch turn-on (mV), own row | at least 50 | 89.67 | slow_cold | extracted |
 
-The schematic is exactly symmetric, so its LO leakage reads below -250 dBm, which only says that no leakage arises without mismatch or layout. On the extracted core the layout's asymmetry sets it. The tone row and the supply current are bounded at tt only. The intercept line is not a row of the specification. It is the worst of the whole-mixer two-tone run T1 (`make two-tone` of commit 63f2388, in `doc/verification.rst`), with the IM3 slope between 2.86 and 3.56 dB per dB at every corner. The row itself will come from the model.
+The input noise misses its stretch limit at fast_hot, where the LO overlap lowers the running quad's resistance and raises the op-amp's noise gain. It stands in `signoff/pending`, which CI prints, with the three attempts of the design failure notes (section 8). The whole-mixer two-tone of `make two-tone` (run T1) gives a worst intercept of -4.11 dBm at fast_hot, within 1.35 dB of the model at tt and fast_hot and 2.16 dB above it at slow_cold, where the model's in-phase sum of the RF side's and the TIA's terms is the lower bound (`doc/verification.rst`, section 11).
 
-What is not built yet, and every row not met, stands in `signoff/pending`, which CI prints. The documents under `doc/` hold the design review's findings, the design failures met and the verification runs.
+The documents under `doc/` hold the datasheet, the design review's findings, the design failures met and the verification runs.
 
 ## 2. Ports
 
@@ -69,7 +68,7 @@ The input pair, the first-stage loads and the sinks of the op-amp, and the sense
 
 The project measures two of the kit's rules itself on every drawn block in `make test` (`julquad/rules.py`): every N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the wide-metal spacings of Metal1 to Metal5 and TopMetal2. Run E1 gave a largest distance from N+ outside a well to a substrate tie of 8.8 um (cmfb) against 20 um, and a smallest space beside a wide line of 0.33 um on Metal1 (rule 0.22 um) and 0.40 um on Metal2 (rule 0.24 um). No block has a line in the 10 um class or on TopMetal2.
 
-Two planted faults are patches that the sign-off applies to a copy: the quad's lo_n strap stopping at the lower row (`tests/faults/quad_lo_strap.patch`), which LVS must refuse, and Miller capacitors sized a tenth of their area in the op-amp's schematic and drawing (`tests/faults/miller_size.patch`), which the TIA phase margin row must miss. Both were caught in run E1.
+Three planted faults are patches that the sign-off applies to a copy: the quad's lo_n strap stopping at the lower row (`tests/faults/quad_lo_strap.patch`), which LVS must refuse, Miller capacitors sized a tenth of their area in the op-amp's schematic and drawing (`tests/faults/miller_size.patch`), which the TIA phase margin row must miss, and the op-amp's tail mirror in the bias block drawn 0.4 um wide instead of 4 um (`tests/faults/tail_mirror_width.patch`), which moves the model's figures and must fail the iip3 row. The first two were caught in run E1 and the third in the faults check of commit 42f3d5b (`doc/verification.rst`, section 10).
 
 ## 4. Use
 
@@ -94,6 +93,7 @@ make sim
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make rules` | LU.b and the wide-metal spacings on every drawn block |
 | `make pictures` | PNG pictures of the drawn blocks into `doc/layout/` |
+| `make curves RUN=NAME` | datasheet curves into `doc/datasheet/` from the finished run in `build/signoff/julquad` |
 | `make test` | pytest, the rule measurement, then the whole sign-off |
 
 ## 5. Layout of the project
@@ -101,14 +101,14 @@ make sim
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: bias, transconductor, quad, lo_buffer, tia_opamp, cmfb |
-| `spice/julquad.spice` | hand-written top level with Cc, Rf, Cf, the TIA input capacitor and route loads |
+| `spice/julquad.spice` | hand-written top level: the RF side (julquad_rf), the TIA (julquad_if) with Rf, Cf and its input capacitor, and the route loads |
 | `layout/` | Magic Tcl script of each drawn block, the op-amp's GDS fix, the picture script |
-| `benches/` | ngspice benches, one per figure, with shared includes |
-| `julquad/` | Python: record fits, the three-phase routine, bench figures, the finger merge, the rule measurement |
+| `benches/` | ngspice benches, one per figure, with shared includes, and the model's block decks under `benches/model/` |
+| `julquad/` | Python: record fits, the three-phase routine, bench figures, the model and its block fits, the datasheet curves, the finger merge, the rule measurement |
 | `signoff/` | sign-off configurations, the locked limits and the pending list, with `common/` holding the blocks' corners and `crossings/` holding the configuration of `make crossings` |
 | `tests/` | pytest tests and the planted faults |
-| `doc/` | design review table, design failures, verification runs, pictures of the drawn blocks |
+| `doc/` | datasheet with its curves, design review table, design failures, verification runs, pictures of the drawn blocks |
 
-## 6. Work not built yet
+## 6. Model
 
-The Python model and the datasheet are not built yet. The model will fit its parameters from block simulations at each corner: the transconductor's first- and third-order terms as the current delivered through Cc into the held quad against the RF pin voltage, the LO buffer's switching function with its harmonics at fLO, 3 fLO and 5 fLO, and the TIA's transimpedance. The TIA's third-order term must come from a two-tone transient of the TIA alone, with IM3 products near 3 MHz, the running quad's resistance at its inputs and the full IF load. A static transfer sweep sees the op-amp's DC loop gain, about 45 dB, far above the in-band loop gain near 3 MHz, and would overstate the TIA's IIP3.
+The model (`julquad/model.py`) covers conversion gain, noise folding from 3 fLO and 5 fLO, and in-band third-order nonlinearity. The command bench `model` (`julquad/model_bench.py`) fits it at each corner from three block decks under `benches/model`: the switching function of the quad from its LO gate waveforms, the RF side's a1 and a3 as the current delivered through Cc into the held quad with the TIA in place, with the TIA's transimpedance and the RF side's noise at fLO, 3 fLO and 5 fLO, and the TIA alone at IF, with the running quad's resistance at its inputs and the full IF load, for its third-order term and its noise. It converts a 2.403 GHz tone to 3 MHz in the time domain and prints `gain_db`, `iip3_dbm`, `noise_nv` (an estimate from .noise) and `gain_error_db` against the three-phase conversion, which the same bench simulates. The datasheet's section 6 gives the equations and the fitted values.
