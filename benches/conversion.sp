@@ -5,5 +5,7 @@ julquad three-phase conversion bench
 
 .param fratio = 3e6
 .include three_phase.inc
+.include quad_resistance.inc
+.include if_ratio.inc
 
 .end

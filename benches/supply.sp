@@ -6,6 +6,8 @@ julquad supply rejection bench
 * the IF ratio of the conversion gain is taken at the ripple frequency
 .param fratio = 1e6
 .include three_phase.inc
+.include quad_resistance.inc
+.include if_ratio.inc
 
 .control
 * 1 MHz supply ripple to the differential IF

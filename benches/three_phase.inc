@@ -1,7 +1,8 @@
 * ============================================================================
-* three_phase.inc  three-phase transient and held-LO IF ratio
+* three_phase.inc  three-phase transient with the RF phase stepped
 * ============================================================================
-* The including deck sets fratio, the IF frequency of the held-LO ratio.
+* The including deck then sets rsc, the running quad's resistance, and takes
+* the held-LO IF ratio (if_ratio.inc) at fratio, which it sets.
 
 * ----------------------------------------------------------------------------
 * Settings
@@ -70,16 +71,4 @@ echo "three_phase_settle_s = $&tsettle"
 echo "three_phase_periods = $&periods"
 echo "three_phase_order = $&order"
 echo "rf_source_mv = $&rfmv"
-.endcontrol
-
-.include quad_resistance.inc
-
-.control
-* held-LO IF response, fratio against 10 kHz
-ac dec 20 10k 10meg
-let hif = db(v(if_p) - v(if_n))
-meas ac h_low find hif at=10e3
-meas ac h_if find hif at=$&fratio
-let ratio = h_if - h_low
-echo "if_ratio_db = $&ratio"
 .endcontrol

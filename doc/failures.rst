@@ -106,6 +106,16 @@ README.
    the layout script alike. A width of 5 um left the drawing's wiring
    shorted, so both now draw 16 um squares, again about 0.38 pF.
 
+5.5 Planted tail fault stopped a run instead of failing its row
+   The first tail mirror fault drew the mirror 0.4 um wide, which left the
+   op-amp a tenth of its tail current. At tt the starved TIA no longer held
+   its virtual ground, the RF pins stopped following the three-phase steps,
+   and the model bench's comparison refused its record and exited. The
+   sign-off counts a run that gives no value as an error, not as the row
+   going from pass to fail, so the fault was not caught in CI (run E2),
+   though slow_cold read -16.5 dBm. The fault now draws the mirror 0.5 um
+   wide, an eighth of the current, and every corner gives a figure.
+
 6. In-band linearity
 --------------------
 

@@ -516,17 +516,20 @@ levels are 3.12 to 3.34 dB per dB, and the rppd resistors made exactly
 its compression is near 1e-4 and the header's 1e-4 moved i_d/v_pin by as
 much from level to level.
 
-One model run takes 420 to 456 s of CPU a corner, of which the three-phase
-conversion takes about 270 s, the RF side 60 s, the switching deck 10 s
-and the TIA 6 s.
+One model run of M1 took 420 to 456 s of CPU a corner, of which the
+three-phase conversion took about 270 s, the RF side 60 s, the switching
+deck 10 s and the TIA 6 s. The model's own conversion now takes the running
+quad's resistance from its switching deck and runs without the benches'
+quad replica, which gave the same gain at tt (25.076 dB) in 200 s instead
+of 266 s.
 
 The planted tail mirror fault (``tests/faults/tail_mirror_width.patch``)
-leaves the op-amp about a tenth of its tail current. In the faults check of
-commit 42f3d5b the model gave -16.48 dBm at slow_cold and -7.94 dBm at
-fast_hot, with the conversion gain down to 17.1 and 13.6 dB, and at tt the
-three-phase routine refused the record, because the starved TIA no longer
-held its virtual ground and the RF pins stopped following the phase steps.
-The iip3 row failed, which is the catch.
+leaves the op-amp about an eighth of its tail current (2.3 uA in place of
+20.2 uA from the bias block at tt). Run on its own outside CI, the model
+bench then gave an intercept of -11.23, -14.74 and -6.80 dBm at tt,
+slow_cold and fast_hot, with the model's gain down to 17.9, 18.7 and
+14.8 dB. The first version of the fault drew the mirror a tenth as wide and
+was not caught (failure note 5.5).
 
 11. Model against the whole-mixer two-tone
 ------------------------------------------

@@ -116,10 +116,14 @@ def simulate(block, corner, parameters=None, body=None, top=True):
 # Transistors
 # ----------------------------------------------------------------------------
 
-def transistor_gain_db(corner):
-    """The conversion bench's gain, simulated again in this bench's own folder."""
-    folder = simulate("conversion", corner, {"fratio": GAIN_IF},
-                      body=ROOT / "benches" / "three_phase.inc", top=False)
+def transistor_gain_db(corner, resistance_ohm):
+    """The conversion bench's gain, simulated again in this bench's own folder.
+
+    The running quad's resistance comes from the switching deck, so the deck
+    runs without the benches' quad replica.
+    """
+    folder = simulate("conversion", corner, {"fratio": GAIN_IF, "rsc_ohm": resistance_ohm},
+                      top=False)
     result, settings = bench.three_phase_record(folder)
     return result.gain_db + settings["if_ratio_db"]
 
@@ -177,7 +181,7 @@ def run(corner):
         switching_fit.conversion, switching_fit.folding, rf.noise, rf.a1, tia_output,
         abs(transimpedance(NOISE_IF)))
 
-    transistors_db = transistor_gain_db(corner)
+    transistors_db = transistor_gain_db(corner, switching_fit.resistance_ohm)
 
     figures = {"gain_db": gain_db, "transistor_gain_db": transistors_db,
                "iip3_dbm": dbm_into(intercept, model.SOURCE_OHMS),

@@ -68,7 +68,7 @@ The input pair, the first-stage loads and the sinks of the op-amp, and the sense
 
 The project measures two of the kit's rules itself on every drawn block in `make test` (`julquad/rules.py`): every N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the wide-metal spacings of Metal1 to Metal5 and TopMetal2. Run E1 gave a largest distance from N+ outside a well to a substrate tie of 8.8 um (cmfb) against 20 um, and a smallest space beside a wide line of 0.33 um on Metal1 (rule 0.22 um) and 0.40 um on Metal2 (rule 0.24 um). No block has a line in the 10 um class or on TopMetal2.
 
-Three planted faults are patches that the sign-off applies to a copy: the quad's lo_n strap stopping at the lower row (`tests/faults/quad_lo_strap.patch`), which LVS must refuse, Miller capacitors sized a tenth of their area in the op-amp's schematic and drawing (`tests/faults/miller_size.patch`), which the TIA phase margin row must miss, and the op-amp's tail mirror in the bias block drawn 0.4 um wide instead of 4 um (`tests/faults/tail_mirror_width.patch`), which moves the model's figures and must fail the iip3 row. The first two were caught in run E1 and the third in the faults check of commit 42f3d5b (`doc/verification.rst`, section 10).
+Three planted faults are patches that the sign-off applies to a copy: the quad's lo_n strap stopping at the lower row (`tests/faults/quad_lo_strap.patch`), which LVS must refuse, Miller capacitors sized a tenth of their area in the op-amp's schematic and drawing (`tests/faults/miller_size.patch`), which the TIA phase margin row must miss, and the op-amp's tail mirror in the bias block drawn 0.5 um wide instead of 4 um (`tests/faults/tail_mirror_width.patch`), which moves the model's figures and must fail the iip3 row. The first two were caught in run E1 and the third in the faults check of commit 42f3d5b (`doc/verification.rst`, section 10).
 
 ## 4. Use
 
