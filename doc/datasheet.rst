@@ -145,7 +145,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - 25.08
      - 25.74
      - 23.37
-     - E1
+     - E3
    * -
      -
      - schematic
@@ -159,7 +159,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - 24.94
      - 25.48
      - 23.32
-     - M1
+     - E3
    * -
      -
      - model of the schematic
@@ -173,7 +173,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - 24.94
      - not run
      - not run
-     - E1
+     - E3
    * -
      -
      - schematic
@@ -187,7 +187,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - -0.57
      - -0.55
      - -0.63
-     - E1
+     - E3
    * -
      -
      - schematic
@@ -201,7 +201,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - 71.14
      - 64.98
      - 71.95
-     - E1
+     - E3
    * -
      -
      - schematic
@@ -215,7 +215,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - 4.55
      - 5.17
      - 3.90
-     - E1
+     - E3
    * -
      -
      - schematic
@@ -229,7 +229,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - 97.55
      - 88.96
      - 84.80
-     - E1
+     - E3
    * -
      -
      - schematic
@@ -243,7 +243,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - 65.18
      - 71.87
      - 59.28
-     - E1
+     - E3
    * -
      -
      - schematic
@@ -257,7 +257,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - 3.41
      - 9.59
      - 1.78
-     - E1
+     - E3
    * -
      -
      - schematic
@@ -271,7 +271,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - 0.0004
      - 0.0002
      - 0.0004
-     - E1
+     - E3
    * -
      -
      - schematic
@@ -285,7 +285,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - 5.17
      - not run
      - not run
-     - E1
+     - E3
    * -
      -
      - schematic
@@ -299,7 +299,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - 1.18
      - -0.89
      - -2.82
-     - M1
+     - E3
    * -
      -
      - model of the schematic
@@ -313,7 +313,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - -0.13
      - -0.26
      - -0.06
-     - M1
+     - E3
    * -
      -
      - model of the schematic
@@ -327,7 +327,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - 3.52
      - 2.86
      - 5.10 (missed)
-     - M1
+     - E3
    * -
      -
      - model of the schematic
@@ -341,27 +341,24 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - -90.13
      - -84.31
      - -92.89
-     - E1
+     - E3
    * - LO crossing above switch turn-on, own row (mV)
      - at least 50
      - extracted
      - 250.1
      - 89.67
      - 452.0
-     - E1
+     - E3
 
 The runs are these:
 
-- E1, ``.ci/run`` on a clean clone of commit 046ed95 with an empty HOME,
-  whose ``signoff run signoff/julquad.toml`` signs off the extracted view.
-  Its circuits are those of today, whose top level has since gained the TIA
-  as its own level with the same devices;
-- M1, ``signoff sim signoff/julquad.toml model`` of commit 42f3d5b, the
-  model fitted on the extracted view;
+- E3, ``.ci/run`` on a clean clone of commit b03ff24 with an empty HOME,
+  whose ``signoff run signoff/julquad.toml`` signs off the extracted view
+  and the model fitted on it (SIGNOFF PASS);
 - S2, ``signoff sim signoff/julquad.toml BENCH --schematic`` for each row's
-  bench, of commit 63f2388, whose circuits are those of E1;
-- MS1, ``signoff sim signoff/julquad.toml model --schematic``, the model
-  fitted on the schematic view.
+  bench, of commit 63f2388, whose circuits are those of E3;
+- MS1, ``signoff sim signoff/julquad.toml model --schematic`` of commit
+  42f3d5b, the model fitted on the schematic view.
 
 The schematic is exactly symmetric, so its LO leakage reads below -250 dBm
 and is left out. The input noise misses its stretch limit at fast_hot,
@@ -373,7 +370,7 @@ current are bounded at tt only.
 ---------
 
 The curves below are made by ``julquad/datasheet.py`` (``make curves``)
-from run M1, from the model fitted at each corner and the
+from run E3, from the model fitted at each corner and the
 transistors' conversion gain that the same bench simulates.
 
 .. figure:: datasheet/gain.png
@@ -447,7 +444,7 @@ through the whole gain. The running resistance stays noisy in the TIA's
 .noise, because it comes mostly from the LO overlap, whose switches make
 the noise of their mean conductance.
 
-The table gives the fitted values of run M1.
+The table gives the fitted values of run E3.
 
 .. list-table::
    :header-rows: 1

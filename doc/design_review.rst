@@ -41,9 +41,9 @@ run that covers it. Serious findings carry an S.
      - serious
      - a1 and a3 are the current delivered through Cc into the held quad with
        the TIA input capacitor in place, against the RF pin voltage.
-     - model_agreement at every corner (0.06 to 0.26 dB in run M1), and
-       the RF-side fit's unit test with a known output impedance and switch
-       resistance (``tests/test_rf_side.py``)
+     - model_agreement at every corner (0.06 to 0.26 dB in runs M1 and
+       E3), and the RF-side fit's unit test with a known output impedance
+       and switch resistance (``tests/test_rf_side.py``)
    * - S3
      - With the output common mode at vdd/2 and fixed sinks, the TIA input
        sits near 0.21 V at slow_cold. A start-up overshoot can cut the PMOS
@@ -81,9 +81,9 @@ run that covers it. Serious findings carry an S.
      - Input devices of at least 4 mS each and a 3.0 nV/rtHz budget with the
        op-amp at its running gain.
      - input_noise from the model at every corner: 3.52, 2.86 and
-       5.10 nV/rtHz in run M1, so the stretch limit is missed at fast_hot,
-       where the LO overlap raises the noise gain (failure notes 8.1 to
-       8.4, pending list)
+       5.10 nV/rtHz in runs M1 and E3, so the stretch limit is missed at
+       fast_hot, where the LO overlap raises the noise gain (failure notes
+       8.1 to 8.4, pending list)
    * - 7
      - At a 0.21 V input common mode the level-shift sinks needed gm/ID near
        12, which gave about 5 mV of offset sigma.
@@ -117,9 +117,9 @@ run that covers it. Serious findings carry an S.
        the TIA alone, with IM3 products near 3 MHz, the running quad's
        equivalent resistance at its inputs and the full IF load, at each
        corner.
-     - iip3 from the model at every corner, worst -2.82 dBm at fast_hot in
-       run M1, with the TIA's term fitted at IM3 products from 0.5 to
-       3 MHz
+     - iip3 from the model at every corner, worst -2.82 dBm at fast_hot
+       in runs M1 and E3, with the TIA's term fitted at IM3 products from
+       0.5 to 3 MHz
    * - R2
      - Magic extracts one transistor a finger and the extraction is
        simulated as it is. The core drawn with the schematic's fingers
@@ -156,7 +156,8 @@ run that covers it. Serious findings carry an S.
        to 0.02 dB. The block configurations run beside the mixer's, and
        the drawn blocks simulate merged (R2).
      - CI wall time on a clean clone, at most 30 minutes (15.0 minutes in
-       run E1 of the verification runs)
+       run E1 of the verification runs, 24.8 minutes in run E3 with the
+       model and its fault)
    * - R5
      - With ff transistors, wcs passives, 1.08 V and 70 C the IF response
        at 3 MHz is -1.00 dB against 1 MHz, 0.5 dB from the limit before

@@ -21,6 +21,12 @@ The figures below come from these runs, all on 2026-12-25:
   The records were read again by the post-processing of commit fd5aeab,
   which takes the window from the tone frequencies.
 
+- run E2, ``.ci/run`` on a clean clone of commit 8a61153. Its spec check
+  met all 13 rows, but the faults check did not catch the first tail mirror
+  fault (failure note 5.5), so it ended in SIGNOFF FAIL;
+- run E3, ``.ci/run`` on a clean clone of commit b03ff24 with an empty
+  HOME, which ended in SIGNOFF PASS for the mixer and for each drawn block.
+  Every figure that E1 gave came out the same;
 - run M1, ``signoff sim signoff/julquad.toml model`` of commit 42f3d5b,
   the model bench on the extracted view at the three corners;
 - run MS1, ``signoff sim signoff/julquad.toml model --schematic`` of the
@@ -305,8 +311,8 @@ largest distance from N+ outside a well to a substrate tie of 3.0 um
 block has a line that reaches the 10 um class or the TopMetal2 rule.
 
 The planted layout fault (the quad's lo_n strap stopping at the lower row)
-failed LVS in run E1, and the planted Miller fault failed the TIA phase
-margin row.
+failed LVS in runs E1 and E3, and the planted Miller fault failed the TIA
+phase margin row.
 
 7. Crossings of the specification's ranges
 ------------------------------------------
@@ -428,12 +434,20 @@ failure notes, section 6.
 9. Run time
 -----------
 
-In run E1 the whole of ``.ci/run`` took 15.0 minutes of wall time on 8 cores,
-Python packages and the layouts included, and the mixer's spec check
-850 s. The block configurations run beside the mixer's and took under
-a minute each. Simulating the drawn core merged keeps the extracted mixer
-at 63 MOS against 57 on the schematic, where Magic's netlists as they are
-would give 494 (the benches' quad replica comes on top in each view).
+In run E3 the whole of ``.ci/run`` took 24.8 minutes of wall time on
+8 cores, Python packages and the layouts included. The mixer's spec check
+took 1080 s and its faults check 335 s, and the block configurations ran
+beside them. The spec check holds 15 supply runs of 300 to 400 s each,
+three conversion runs and three model runs of 280 to 300 s, and the tone
+run. The faults check runs after the spec check, and the tail mirror fault
+reruns the model at the three corners. In run E1, before the model, the
+whole took 15.0 minutes and the spec check 850 s. In run E2 the model's own
+conversion still carried the benches' quad replica, and the whole took
+28.2 minutes.
+
+Simulating the drawn core merged keeps the extracted mixer at 63 MOS
+against 57 on the schematic, where Magic's netlists as they are would give
+494 (the benches' quad replica comes on top in each view).
 
 10. Model
 ---------
@@ -525,10 +539,11 @@ of 266 s.
 
 The planted tail mirror fault (``tests/faults/tail_mirror_width.patch``)
 leaves the op-amp about an eighth of its tail current (2.3 uA in place of
-20.2 uA from the bias block at tt). Run on its own outside CI, the model
+20.2 uA from the bias block at tt). In the faults check of run E3 the model
 bench then gave an intercept of -11.23, -14.74 and -6.80 dBm at tt,
 slow_cold and fast_hot, with the model's gain down to 17.9, 18.7 and
-14.8 dB. The first version of the fault drew the mirror a tenth as wide and
+14.8 dB and the transistors' to 18.5, 19.3 and 15.3 dB, so the iip3 row
+failed and the fault was caught. The first version of the fault drew the mirror a tenth as wide and
 was not caught (failure note 5.5).
 
 11. Model against the whole-mixer two-tone

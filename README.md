@@ -17,7 +17,7 @@ A pseudo-differential pair of split-gate CMOS inverters turns the RF voltage int
 
 ## 1. Results
 
-The datasheet, `doc/datasheet.rst`, gives every row of the specification on the extracted view, the schematic view and the model at each corner, with the runs that made them, and the main curves. The table below gives the worst corner of each row on the views that the sign-off judges. Transistor rows are from run E1, `.ci/run` on a clean clone of commit 046ed95 with an empty HOME, whose circuits are those of today. Model rows are from run M1, `signoff sim signoff/julquad.toml model` of commit 42f3d5b. The extracted view simulates the drawn quad, LO buffers, TIA op-amp and CMFB from their extraction with parallel fingers merged, and the transconductor and bias block from their schematics. The model is fitted from block simulations of that view at the same corner.
+The datasheet, `doc/datasheet.rst`, gives every row of the specification on the extracted view, the schematic view and the model at each corner, with the runs that made them, and the main curves. The table below gives the worst corner of each row on the views that the sign-off judges, from run E3, `.ci/run` on a clean clone of commit b03ff24 with an empty HOME, which ended in SIGNOFF PASS. The extracted view simulates the drawn quad, LO buffers, TIA op-amp and CMFB from their extraction with parallel fingers merged, and the transconductor and bias block from their schematics. The model is fitted from block simulations of that view at the same corner.
 
 | Row | Limit | Worst | Corner | View |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ The datasheet, `doc/datasheet.rst`, gives every row of the specification on the 
 | LO leakage at the RF pins (dBm), stretch | at most -60 | -84.31 | slow_cold | extracted |
 | LO crossing above switch turn-on (mV), own row | at least 50 | 89.67 | slow_cold | extracted |
 
-The input noise misses its stretch limit at fast_hot, where the LO overlap lowers the running quad's resistance and raises the op-amp's noise gain. It stands in `signoff/pending`, which CI prints, with the three attempts of the design failure notes (section 8). The whole-mixer two-tone of `make two-tone` (run T1) gives a worst intercept of -4.11 dBm at fast_hot, within 1.35 dB of the model at tt and fast_hot and 2.16 dB above it at slow_cold, where the model's in-phase sum of the RF side's and the TIA's terms is the lower bound (`doc/verification.rst`, section 11).
+The input noise misses its stretch limit at fast_hot, where the LO overlap lowers the running quad's resistance and raises the op-amp's noise gain. A stretch row gates nothing, so the sign-off passes, and the miss stands in `signoff/pending`, which CI prints, with the three attempts of the design failure notes (section 8). The whole-mixer two-tone of `make two-tone` (run T1 of the verification runs) gives a worst intercept of -4.11 dBm at fast_hot, within 1.35 dB of the model at tt and fast_hot and 2.16 dB above it at slow_cold, where the model's in-phase sum of the RF side's and the TIA's terms is the lower bound (`doc/verification.rst`, section 11).
 
 The documents under `doc/` hold the datasheet, the design review's findings, the design failures met and the verification runs.
 
@@ -55,7 +55,7 @@ The top level `julquad` in `spice/julquad.spice` has these ports.
 
 ## 3. Drawn blocks
 
-The quad, both LO buffers, the TIA op-amp and the CMFB are drawn by one Magic Tcl script each under `layout/`, with the kit's device generators placed and wired by coordinates. Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with zero DRC errors, an LVS match and one row on the block alone, all met in run E1. The table gives their size and device counts. Magic extracts one transistor per finger. The mixer is simulated from the project's merge of that netlist (`julquad/merge.py`), which keeps each finger's width and junctions and counts each group of shorted dummies as a device.
+The quad, both LO buffers, the TIA op-amp and the CMFB are drawn by one Magic Tcl script each under `layout/`, with the kit's device generators placed and wired by coordinates. Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with zero DRC errors, an LVS match and one row on the block alone, all met in run E3. The table gives their size and device counts. Magic extracts one transistor per finger. The mixer is simulated from the project's merge of that netlist (`julquad/merge.py`), which keeps each finger's width and junctions and counts each group of shorted dummies as a device.
 
 | Block | Size (um) | Schematic MOS | Magic MOS | Merged MOS | Own row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|---|
@@ -66,9 +66,9 @@ The quad, both LO buffers, the TIA op-amp and the CMFB are drawn by one Magic Tc
 
 The input pair, the first-stage loads and the sinks of the op-amp, and the sense and reference pairs of the CMFB are common-centroid arrays with dummies at their ends. The quad is two rows of interleaved fingers shifted by two fingers, so the four switches share one centroid, and each LO phase and each output sees the same wiring. The mirrors are interdigitated. Pictures of the blocks are in `doc/layout/`, made by `make pictures` (`layout/snapshot.py`) from the GDS files.
 
-The project measures two of the kit's rules itself on every drawn block in `make test` (`julquad/rules.py`): every N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the wide-metal spacings of Metal1 to Metal5 and TopMetal2. Run E1 gave a largest distance from N+ outside a well to a substrate tie of 8.8 um (cmfb) against 20 um, and a smallest space beside a wide line of 0.33 um on Metal1 (rule 0.22 um) and 0.40 um on Metal2 (rule 0.24 um). No block has a line in the 10 um class or on TopMetal2.
+The project measures two of the kit's rules itself on every drawn block in `make test` (`julquad/rules.py`): every N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the wide-metal spacings of Metal1 to Metal5 and TopMetal2. Run E3 gave a largest distance from N+ outside a well to a substrate tie of 8.8 um (cmfb) against 20 um, and a smallest space beside a wide line of 0.33 um on Metal1 (rule 0.22 um) and 0.40 um on Metal2 (rule 0.24 um). No block has a line in the 10 um class or on TopMetal2.
 
-Three planted faults are patches that the sign-off applies to a copy: the quad's lo_n strap stopping at the lower row (`tests/faults/quad_lo_strap.patch`), which LVS must refuse, Miller capacitors sized a tenth of their area in the op-amp's schematic and drawing (`tests/faults/miller_size.patch`), which the TIA phase margin row must miss, and the op-amp's tail mirror in the bias block drawn 0.5 um wide instead of 4 um (`tests/faults/tail_mirror_width.patch`), which moves the model's figures and must fail the iip3 row. The first two were caught in run E1 and the third in the faults check of commit 42f3d5b (`doc/verification.rst`, section 10).
+Three planted faults are patches that the sign-off applies to a copy: the quad's lo_n strap stopping at the lower row (`tests/faults/quad_lo_strap.patch`), which LVS must refuse, Miller capacitors sized a tenth of their area in the op-amp's schematic and drawing (`tests/faults/miller_size.patch`), which the TIA phase margin row must miss, and the op-amp's tail mirror in the bias block drawn 0.5 um wide instead of 4 um (`tests/faults/tail_mirror_width.patch`), which moves the model's figures and must fail the iip3 row. All three were caught in run E3.
 
 ## 4. Use
 
