@@ -37,10 +37,7 @@ THREE_PHASE = ["three_phase_lo_hz", "three_phase_step0_s", "three_phase_step1_s"
 def three_phase_record(folder):
     """Three-phase fit of a conversion record and the held-LO IF ratio in dB."""
     settings = read_figures(folder / "run.log", THREE_PHASE)
-    record = read_wrdata(folder / "three_phase.dat")
-    for column in ("if_diff", "rf_diff"):
-        if column not in record:
-            raise RecordError(f"three_phase.dat has no column {column}")
+    record = read_wrdata(folder / "three_phase.dat", columns=("if_diff", "rf_diff"))
     periods = settings["three_phase_periods"]
     if periods != int(periods):
         raise RecordError("three_phase_periods is not a whole number")

@@ -132,10 +132,6 @@ def transistor_gain_db(corner, resistance_ohm):
 # Model
 # ----------------------------------------------------------------------------
 
-def say(name, value):
-    print(f"{name} = {value:.6g}")
-
-
 def plain(value):
     """JSON form of fitted values: complex as [real, imaginary], arrays as lists."""
     if dataclasses.is_dataclass(value):
@@ -190,28 +186,27 @@ def run(corner):
         {"corner": corner.name, "f_lo": F_LO, "switching": switching_fit, "rf_side": rf,
          "tia": tia_fit, "figures": figures}), indent=1))
 
-    say("switching_conversion", switching_fit.conversion)
-    say("folding_3", switching_fit.folding[3])
-    say("folding_5", switching_fit.folding[5])
-    say("quad_resistance_ohm", switching_fit.resistance_ohm)
-    say("a1_ms", 1e3 * abs(rf.a1))
-    say("rf_iip3_dbm", dbm_into(rf.intercept_v, model.SOURCE_OHMS))
-    say("tia_oip3_mv", 1e3 * tia_fit.worst_oip3_v)
-    say("transimpedance_3mhz_kohm", 1e-3 * abs(transimpedance(GAIN_IF)))
-    say("iip3_dbm", dbm_into(intercept, model.SOURCE_OHMS))
-    say("iip3_product_mhz", 1e-6 * intercept_frequency)
-    say("noise_rf_nv", 1e9 * math.sqrt(noise_rf))
-    say("noise_tia_nv", 1e9 * math.sqrt(noise_tia))
-    say("noise_nv", 1e9 * math.sqrt(noise_rf + noise_tia))
-    say("gain_db", gain_db)
-    say("transistor_gain_db", transistors_db)
-    say("gain_difference_db", gain_db - transistors_db)
-    say("gain_error_db", abs(gain_db - transistors_db))
+    bench.say("switching_conversion", switching_fit.conversion)
+    bench.say("folding_3", switching_fit.folding[3])
+    bench.say("folding_5", switching_fit.folding[5])
+    bench.say("quad_resistance_ohm", switching_fit.resistance_ohm)
+    bench.say("a1_ms", 1e3 * abs(rf.a1))
+    bench.say("rf_iip3_dbm", dbm_into(rf.intercept_v, model.SOURCE_OHMS))
+    bench.say("tia_oip3_mv", 1e3 * tia_fit.worst_oip3_v)
+    bench.say("transimpedance_3mhz_kohm", 1e-3 * abs(transimpedance(GAIN_IF)))
+    bench.say("iip3_dbm", dbm_into(intercept, model.SOURCE_OHMS))
+    bench.say("iip3_product_mhz", 1e-6 * intercept_frequency)
+    bench.say("noise_rf_nv", 1e9 * math.sqrt(noise_rf))
+    bench.say("noise_tia_nv", 1e9 * math.sqrt(noise_tia))
+    bench.say("noise_nv", 1e9 * math.sqrt(noise_rf + noise_tia))
+    bench.say("gain_db", gain_db)
+    bench.say("transistor_gain_db", transistors_db)
+    bench.say("gain_difference_db", gain_db - transistors_db)
+    bench.say("gain_error_db", abs(gain_db - transistors_db))
 
 
 # ----------------------------------------------------------------------------
 # Entry
-
 # ----------------------------------------------------------------------------
 
 def main(argv=None):

@@ -17,12 +17,12 @@ class RecordError(ValueError):
 # Reading
 # ----------------------------------------------------------------------------
 
-def read_wrdata(path, scale="time"):
+def read_wrdata(path, scale="time", columns=()):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns a dict of column name to array, with the scale first ("time",
     "frequency" for AC and noise, "v-sweep" for a DC sweep), which must
-    increase.
+    increase. Each of columns must be present.
     """
     path = Path(path)
     if not path.is_file():
@@ -34,6 +34,9 @@ def read_wrdata(path, scale="time"):
     names = lines[0].split()
     if not names or names[0] != scale:
         raise RecordError(f"{path}: first line is not a header starting with {scale}")
+    missing = [column for column in columns if column not in names]
+    if missing:
+        raise RecordError(f"{path}: no column {', '.join(missing)}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()

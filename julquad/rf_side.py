@@ -39,10 +39,7 @@ class RfSide:
 
 def read_sweep(path, columns):
     """Read a frequency-scale record (AC or noise) that holds these columns."""
-    record = read_wrdata(path, scale="frequency")
-    missing = [column for column in columns if column not in record]
-    if missing:
-        raise RecordError(f"{path}: no column {', '.join(missing)}")
+    record = read_wrdata(path, scale="frequency", columns=columns)
     if record["frequency"][0] <= 0:
         raise RecordError(f"{path}: frequency is not positive")
     return record
@@ -93,10 +90,7 @@ def rf_terms(amplitudes, currents):
 
 def level_phasors(path, f_lo, starts, periods):
     """Pin amplitude and pin-referred i_d phasor over each window of a level."""
-    record = read_wrdata(path)
-    for column in ("i_d", "rf_diff"):
-        if column not in record:
-            raise RecordError(f"{path}: no column {column}")
+    record = read_wrdata(path, columns=("i_d", "rf_diff"))
     found = []
     for start in starts:
         pin = phasor(record["time"], record["rf_diff"], f_lo, start, periods)

@@ -166,10 +166,7 @@ def fit(folder, points=POINTS):
         raise RecordError(f"switching_periods = {periods:g} is not a whole number")
     periods = int(periods)
 
-    record = read_wrdata(folder / GATES)
-    for column in ("lo_d", "lo_x"):
-        if column not in record:
-            raise RecordError(f"{GATES} has no column {column}")
+    record = read_wrdata(folder / GATES, columns=("lo_d", "lo_x"))
     time, lo_d, lo_x = record["time"], record["lo_d"], record["lo_x"]
 
     crossing = crossing_voltage(time, lo_d, lo_x, start, periods, f_lo)

@@ -47,9 +47,7 @@ def two_tone_pair(path, f1, f2, start):
     """Output tone amplitudes and the IM3 products as (frequency, amplitude)."""
     if not 0 < f1 < f2 < 2 * f1:
         raise RecordError(f"{path}: tones at {f1:g} and {f2:g} Hz give no IM3 pair in band")
-    record = read_wrdata(path)
-    if "if_diff" not in record:
-        raise RecordError(f"{path}: no column if_diff")
+    record = read_wrdata(path, columns=("if_diff",))
 
     # One period of the spacing, taken from the frequencies, since the log
     # prints the window to six digits only.

@@ -168,6 +168,17 @@ def test_missing_record_fails(tmp_path):
         read_wrdata(tmp_path / "three_phase.dat")
 
 
+def test_missing_column_fails(tmp_path, capsys):
+    time, if_diff, rf_diff = step_record(0.30, 1.0, 0.0, 0.0215)
+    write_run(tmp_path, time, if_diff, rf_diff)
+    record = tmp_path / "three_phase.dat"
+    record.write_text(record.read_text().replace("rf_diff", "rf_pin", 1))
+    with pytest.raises(RecordError, match="no column rf_diff"):
+        read_wrdata(record, columns=("if_diff", "rf_diff"))
+    assert bench.main(["conversion", "--folder", str(tmp_path)]) == 1
+    assert "no column rf_diff" in capsys.readouterr().err
+
+
 # ----------------------------------------------------------------------------
 # Tone and leakage
 # ----------------------------------------------------------------------------
