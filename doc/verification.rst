@@ -27,6 +27,9 @@ The figures below come from these runs, all on 2026-12-25:
 - run E3, ``.ci/run`` on a clean clone of commit b03ff24 with an empty
   HOME, which ended in SIGNOFF PASS for the mixer and for each drawn block.
   Every figure that E1 gave came out the same;
+- run E4, ``.ci/run`` on a clean clone of commit b3031f6, after the record
+  readers were merged. It ended in SIGNOFF PASS with every figure of E3,
+  in 23.1 minutes;
 - run M1, ``signoff sim signoff/julquad.toml model`` of commit 42f3d5b,
   the model bench on the extracted view at the three corners;
 - run MS1, ``signoff sim signoff/julquad.toml model --schematic`` of the
