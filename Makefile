@@ -11,7 +11,7 @@ MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS    := $(wildcard signoff/*.toml)
 LIMITS     := $(wildcard signoff/*.limits.toml)
 
-CELLS      := bias transconductor quad lo_buffer tia_opamp cmfb
+CELLS      := bias bias_iq transconductor quad lo_buffer lo_quarter tia_opamp cmfb
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 DRAWN      := quad lo_buffer tia_opamp cmfb
 LAYOUTS    := $(DRAWN:%=build/layout/%.gds)

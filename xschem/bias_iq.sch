@@ -1,0 +1,359 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {============================================================
+bias_iq.sch  mirrors for one transconductor and two TIAs
+============================================================} -420 -560 0 0 0.3 0.3 {}
+T {Ports} -420 -440 0 0 0.25 0.25 {}
+T {NMOS reference and sinks} -120 -90 0 0 0.25 0.25 {}
+T {PMOS sources and reference resistor} 1080 -440 0 0 0.25 0.25 {}
+T {rppd 5 kohm, lifts the cascode
+gates 0.1 V above the mirror gates} 40 -60 0 0 0.2 0.2 {}
+T {cascode W 16u L 1u, low
+VGS so a sink holds 20 uA
+down to 0.3 V} -180 200 0 0 0.2 0.2 {}
+T {mirror W 4u L 2u, ibias
+node near 0.5 V} -180 360 0 0 0.2 0.2 {}
+T {ib_amp_p sink, copy of
+the reference leg} 290 360 0 0 0.2 0.2 {}
+T {ib_cmfb sink, copy of
+the reference leg} 540 360 0 0 0.2 0.2 {}
+T {ib_amp_p_q sink} 1040 360 0 0 0.2 0.2 {}
+T {ib_cmfb_q sink} 1290 360 0 0 0.2 0.2 {}
+T {ib_amp_n_q source} 2390 -320 0 0 0.2 0.2 {}
+T {same cascoded leg feeds
+the PMOS diode} 790 360 0 0 0.2 0.2 {}
+T {diode} 1140 -320 0 0 0.2 0.2 {}
+T {ib_gm source} 1390 -320 0 0 0.2 0.2 {}
+T {ib_amp_n source} 1640 -320 0 0 0.2 0.2 {}
+T {vref current} 1890 -320 0 0 0.2 0.2 {}
+T {W 32u L 2u, source error
+under 3.5% up to vdd - 0.25 V,
+no room for a cascode there} 1080 -180 0 0 0.2 0.2 {}
+T {rppd 15 kohm, 20 uA gives
+0.3 V at tt} 1900 -60 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -400 0 0 {name=p1 lab=ibias}
+C {opin.sym} -380 -370 0 0 {name=p2 lab=ib_gm}
+C {opin.sym} -380 -340 0 0 {name=p3 lab=ib_amp_p_i}
+C {opin.sym} -380 -310 0 0 {name=p4 lab=ib_amp_n_i}
+C {opin.sym} -380 -280 0 0 {name=p5 lab=ib_cmfb_i}
+C {opin.sym} -380 -250 0 0 {name=p6 lab=ib_amp_p_q}
+C {opin.sym} -380 -220 0 0 {name=p9 lab=ib_amp_n_q}
+C {opin.sym} -380 -190 0 0 {name=p10 lab=ib_cmfb_q}
+C {opin.sym} -380 -160 0 0 {name=p11 lab=vref}
+C {iopin.sym} -400 -130 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -400 -100 0 0 {name=p8 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 -20 0 0 {name=R1
+w=1e-6
+l=19e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 -50 0 0 {name=l1 lab=ibias}
+C {lab_pin.sym} 0 10 0 0 {name=l2 lab=bottom_gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M10
+l=1u
+w=16u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=5.44e-12
+ad=3.04e-12
+ps=33.36e-6
+pd=16.76e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 20 120 0 1 {name=l3 lab=bottom_gate}
+C {lab_pin.sym} -20 150 0 0 {name=l4 lab=ibias}
+C {lab_pin.sym} 20 180 0 1 {name=l5 lab=mid0}
+C {lab_pin.sym} 20 150 0 1 {name=l6 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M0
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=1.36e-12
+ad=1.36e-12
+ps=8.68e-6
+pd=8.68e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 20 270 0 1 {name=l7 lab=mid0}
+C {lab_pin.sym} -20 300 0 0 {name=l8 lab=bottom_gate}
+C {lab_pin.sym} 20 330 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 20 300 0 1 {name=l10 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 150 0 0 {name=M11
+l=1u
+w=16u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=5.44e-12
+ad=3.04e-12
+ps=33.36e-6
+pd=16.76e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 270 120 0 1 {name=l11 lab=ib_amp_p_i}
+C {lab_pin.sym} 230 150 0 0 {name=l12 lab=ibias}
+C {lab_pin.sym} 270 180 0 1 {name=l13 lab=mid1}
+C {lab_pin.sym} 270 150 0 1 {name=l14 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 300 0 0 {name=M1
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=1.36e-12
+ad=1.36e-12
+ps=8.68e-6
+pd=8.68e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 270 270 0 1 {name=l15 lab=mid1}
+C {lab_pin.sym} 230 300 0 0 {name=l16 lab=bottom_gate}
+C {lab_pin.sym} 270 330 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 270 300 0 1 {name=l18 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 0 {name=M12
+l=1u
+w=16u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=5.44e-12
+ad=3.04e-12
+ps=33.36e-6
+pd=16.76e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 520 120 0 1 {name=l19 lab=ib_cmfb_i}
+C {lab_pin.sym} 480 150 0 0 {name=l20 lab=ibias}
+C {lab_pin.sym} 520 180 0 1 {name=l21 lab=mid2}
+C {lab_pin.sym} 520 150 0 1 {name=l22 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=M2
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=1.36e-12
+ad=1.36e-12
+ps=8.68e-6
+pd=8.68e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 520 270 0 1 {name=l23 lab=mid2}
+C {lab_pin.sym} 480 300 0 0 {name=l24 lab=bottom_gate}
+C {lab_pin.sym} 520 330 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 520 300 0 1 {name=l26 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 150 0 0 {name=M13
+l=1u
+w=16u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=5.44e-12
+ad=3.04e-12
+ps=33.36e-6
+pd=16.76e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 770 120 0 1 {name=l27 lab=pmos_gate}
+C {lab_pin.sym} 730 150 0 0 {name=l28 lab=ibias}
+C {lab_pin.sym} 770 180 0 1 {name=l29 lab=mid3}
+C {lab_pin.sym} 770 150 0 1 {name=l30 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 300 0 0 {name=M3
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=1.36e-12
+ad=1.36e-12
+ps=8.68e-6
+pd=8.68e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 770 270 0 1 {name=l31 lab=mid3}
+C {lab_pin.sym} 730 300 0 0 {name=l32 lab=bottom_gate}
+C {lab_pin.sym} 770 330 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 770 300 0 1 {name=l34 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -250 0 0 {name=M20
+l=2u
+w=32u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=8.48e-12
+ad=6.08e-12
+ps=50.12e-6
+pd=33.52e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 1120 -280 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 1080 -250 0 0 {name=l36 lab=pmos_gate}
+C {lab_pin.sym} 1120 -220 0 1 {name=l37 lab=pmos_gate}
+C {lab_pin.sym} 1120 -250 0 1 {name=l38 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -250 0 0 {name=M21
+l=2u
+w=32u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=8.48e-12
+ad=6.08e-12
+ps=50.12e-6
+pd=33.52e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 1370 -280 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 1330 -250 0 0 {name=l40 lab=pmos_gate}
+C {lab_pin.sym} 1370 -220 0 1 {name=l41 lab=ib_gm}
+C {lab_pin.sym} 1370 -250 0 1 {name=l42 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -250 0 0 {name=M22
+l=2u
+w=32u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=8.48e-12
+ad=6.08e-12
+ps=50.12e-6
+pd=33.52e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 1620 -280 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 1580 -250 0 0 {name=l44 lab=pmos_gate}
+C {lab_pin.sym} 1620 -220 0 1 {name=l45 lab=ib_amp_n_i}
+C {lab_pin.sym} 1620 -250 0 1 {name=l46 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -250 0 0 {name=M23
+l=2u
+w=32u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=8.48e-12
+ad=6.08e-12
+ps=50.12e-6
+pd=33.52e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 1870 -280 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 1830 -250 0 0 {name=l48 lab=pmos_gate}
+C {lab_pin.sym} 1870 -220 0 1 {name=l49 lab=vref}
+C {lab_pin.sym} 1870 -250 0 1 {name=l50 lab=vdd}
+C {sg13g2_pr/rppd.sym} 1870 -100 0 0 {name=R2
+w=1e-6
+l=57e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1870 -130 0 0 {name=l51 lab=vref}
+C {lab_pin.sym} 1870 -70 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=M14
+l=1u
+w=16u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=5.44e-12
+ad=3.04e-12
+ps=33.36e-6
+pd=16.76e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 1020 120 0 1 {name=l101 lab=ib_amp_p_q}
+C {lab_pin.sym} 980 150 0 0 {name=l102 lab=ibias}
+C {lab_pin.sym} 1020 180 0 1 {name=l103 lab=mid4}
+C {lab_pin.sym} 1020 150 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=M4
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=1.36e-12
+ad=1.36e-12
+ps=8.68e-6
+pd=8.68e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 1020 270 0 1 {name=l105 lab=mid4}
+C {lab_pin.sym} 980 300 0 0 {name=l106 lab=bottom_gate}
+C {lab_pin.sym} 1020 330 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 1020 300 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 150 0 0 {name=M15
+l=1u
+w=16u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=5.44e-12
+ad=3.04e-12
+ps=33.36e-6
+pd=16.76e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 1270 120 0 1 {name=l109 lab=ib_cmfb_q}
+C {lab_pin.sym} 1230 150 0 0 {name=l110 lab=ibias}
+C {lab_pin.sym} 1270 180 0 1 {name=l111 lab=mid5}
+C {lab_pin.sym} 1270 150 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 300 0 0 {name=M5
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=1.36e-12
+ad=1.36e-12
+ps=8.68e-6
+pd=8.68e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 1270 270 0 1 {name=l113 lab=mid5}
+C {lab_pin.sym} 1230 300 0 0 {name=l114 lab=bottom_gate}
+C {lab_pin.sym} 1270 330 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 1270 300 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -250 0 0 {name=M24
+l=2u
+w=32u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=8.48e-12
+ad=6.08e-12
+ps=50.12e-6
+pd=33.52e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 2370 -280 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 2330 -250 0 0 {name=l118 lab=pmos_gate}
+C {lab_pin.sym} 2370 -220 0 1 {name=l119 lab=ib_amp_n_q}
+C {lab_pin.sym} 2370 -250 0 1 {name=l120 lab=vdd}
