@@ -25,7 +25,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 .SECONDARY:
 
-.PHONY: all setup sim test pytest rules signoff gm-block lo-crossing two-tone crossings pictures curves clean
+.PHONY: all setup sim iq-sim test pytest rules signoff gm-block lo-crossing quarter-crossing two-tone iq-seeds crossings pictures curves clean
 
 all: $(NETLISTS) $(LAYOUTS) $(MERGED)
 
@@ -105,18 +105,36 @@ gm-block: all setup
 lo-crossing: all setup
 	signoff sim signoff/julquad.toml lo_crossing --corner tt
 
+iq-sim: all setup
+	signoff sim signoff/julquad_iq.toml iq_conversion --corner tt
+
+quarter-crossing: all setup
+	signoff sim signoff/julquad_iq.toml quarter_crossing --corner tt
+
 # The three corners run side by side, for about 20 minutes.
 two-tone: all setup
 	signoff sim signoff/julquad.toml two_tone
 
+# The quadrature three-phase of the whole mixer at 5 seeds and the three
+# corners beside the nominal runs, for several hours on 8 cores
+iq-seeds: all setup
+	signoff sim signoff/seeds/iq_seeds.toml iq_conversion --out build/seeds
+
 # Each block's shortest bench at the crossings of the specification's
-# ranges, and at the three corners beside them
-CROSSING_BENCHES := gm_block lo_crossing if_response offset loop startup
+# ranges, and at the three corners beside them, for both modes
+CROSSING_BENCHES    := gm_block lo_crossing if_response offset loop startup
+IQ_CROSSING_BENCHES := quarter_crossing iq_if_response iq_offset iq_loop iq_startup
 
 crossings: all setup
 	@mkdir -p build/crossings; status=0; \
 	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim signoff/crossings/crossings.toml $$bench >build/crossings/$$bench.log 2>&1 || status=1; \
+	  signoff sim signoff/crossings/crossings.toml $$bench --out build/crossings/$$bench \
+	    >build/crossings/$$bench.log 2>&1 || status=1; \
+	  grep -E "^$$bench |^row|FAIL|range:" build/crossings/$$bench.log; \
+	done; \
+	for bench in $(IQ_CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings/crossings_iq.toml $$bench --out build/crossings/$$bench \
+	    >build/crossings/$$bench.log 2>&1 || status=1; \
 	  grep -E "^$$bench |^row|FAIL|range:" build/crossings/$$bench.log; \
 	done; exit $$status
 

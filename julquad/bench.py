@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from julquad import threephase
+from julquad import quadrature, threephase
 from julquad.records import RecordError, dbm_into, phasor, read_figures, read_wrdata
 
 SOURCE_OHMS = 100.0
@@ -80,7 +80,7 @@ def supply(folder):
 def tone(folder):
     settings = read_figures(folder / "run.log", ["tone_rf_hz", "tone_if_hz", "tone_start_s",
                                                  "tone_periods"])
-    record = read_wrdata(folder / "tone.dat")
+    record = read_wrdata(folder / "tone.dat", columns=("if_diff", "rf_diff"))
     f_rf, f_if = settings["tone_rf_hz"], settings["tone_if_hz"]
     periods = settings["tone_periods"]
     rf_periods = periods * f_rf / f_if
@@ -97,13 +97,22 @@ def tone(folder):
 
 def leakage(folder):
     settings = read_figures(folder / "run.log", ["leak_lo_hz", "leak_start_s", "leak_periods"])
-    record = read_wrdata(folder / "leakage.dat")
+    record = read_wrdata(folder / "leakage.dat", columns=("rf_diff",))
     periods = settings["leak_periods"]
     if periods != int(periods):
         raise RecordError("leak_periods is not a whole number")
     amplitude = abs(phasor(record["time"], record["rf_diff"], settings["leak_lo_hz"],
                            settings["leak_start_s"], int(periods)))
     say("lo_dbm", dbm_into(amplitude, SOURCE_OHMS))
+
+
+def iq_tone(folder):
+    result = quadrature.tone_record(folder)
+    say("pin_amplitude_mv", 1e3 * result.pin_amplitude)
+    say("gain_i_db", result.gain_in_phase_db)
+    say("gain_q_db", result.gain_quadrature_db)
+    say("gain_db", result.worst_gain_db)
+    say("image_rejection_db", result.image_rejection_db)
 
 
 # ----------------------------------------------------------------------------
@@ -119,7 +128,7 @@ def whole_periods(window, frequency):
 
 def two_tone_level(path, settings):
     """Pin power per tone (dBm) and the IF amplitudes of tones and IM3 products."""
-    record = read_wrdata(path)
+    record = read_wrdata(path, columns=("if_diff", "rf_diff"))
     f_lo, start = settings["two_tone_lo_hz"], settings["two_tone_start_s"]
     f_if = [settings["two_tone_if1_hz"], settings["two_tone_if2_hz"]]
     if f_if[1] <= f_if[0]:
@@ -175,7 +184,7 @@ def two_tone(folder):
 # ----------------------------------------------------------------------------
 
 FIGURES = {"conversion": conversion, "supply": supply, "tone": tone, "leakage": leakage,
-           "two_tone": two_tone}
+           "two_tone": two_tone, "iq_tone": iq_tone}
 
 
 def main(argv=None):

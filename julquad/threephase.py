@@ -29,6 +29,11 @@ class ThreePhase:
         return 20.0 * math.log10(self.gain)
 
 
+def check_order(order):
+    if order not in (1, -1):
+        raise RecordError(f"phase order must be +1 or -1, got {order}")
+
+
 def solve(levels, order=1):
     """Solve V_k = A cos(theta + k order 120 deg) + V_off for A, theta, V_off.
 
@@ -38,21 +43,18 @@ def solve(levels, order=1):
     levels = np.asarray(levels, dtype=float)
     if levels.shape != (3,):
         raise RecordError(f"three levels are needed, got {levels.shape}")
-    if order not in (1, -1):
-        raise RecordError(f"phase order must be +1 or -1, got {order}")
+    check_order(order)
     offset = levels.mean()
     steps = np.exp(-1j * order * STEP * np.arange(3))
     coefficient = 2.0 / 3.0 * np.sum((levels - offset) * steps)
     return abs(coefficient), float(np.angle(coefficient)), float(offset)
 
 
-def fit(time, if_diff, rf_diff, f_lo, step_starts, settle, periods, order=1):
-    """Fit a three-step record.
+def windows(f_lo, step_starts, settle, periods):
+    """Start of each step's averaging window, and the window's length.
 
-    Each step k starts at step_starts[k]; its window begins settle seconds
-    later and lasts a whole number of LO periods. The IF level of a step is
-    its window mean, and the RF pin amplitude comes from the fLO phasors over
-    the same windows.
+    Each window begins settle seconds after its step and lasts periods LO
+    periods, and it must end before the next step starts.
     """
     if len(step_starts) != 3:
         raise RecordError(f"three step starts are needed, got {len(step_starts)}")
@@ -61,16 +63,19 @@ def fit(time, if_diff, rf_diff, f_lo, step_starts, settle, periods, order=1):
         following = step_starts[index + 1] if index < 2 else None
         if following is not None and start + settle + window > following:
             raise RecordError(f"window of step {index} runs into the next step")
+    return [start + settle for start in step_starts], window
 
-    levels, pins = [], []
-    for start in step_starts:
-        begin = start + settle
-        levels.append(mean(time, if_diff, begin, begin + window))
-        pins.append(phasor(time, rf_diff, f_lo, begin, periods))
+
+def step_levels(time, value, begins, window):
+    return [mean(time, value, begin, begin + window) for begin in begins]
+
+
+def pin_fit(time, rf_diff, f_lo, begins, periods, order):
+    """RF pin amplitude at fLO and the LO leaking back to the pins."""
+    pins = np.array([phasor(time, rf_diff, f_lo, begin, periods) for begin in begins])
 
     # The pin phasor of step k is S exp(j k order 120 deg) plus the LO
     # leaking back to the pins, which stays put, so both are solved for.
-    pins = np.array(pins)
     rotation = np.exp(1j * order * STEP * np.arange(3))
     signal = np.mean(pins / rotation)
     leak = np.mean(pins)
@@ -82,6 +87,17 @@ def fit(time, if_diff, rf_diff, f_lo, step_starts, settle, periods, order=1):
         raise RecordError(
             f"RF pin phasors do not follow the phase steps: residual {residual:.3g} V "
             f"against {pin_amplitude:.3g} V")
+    return pin_amplitude, abs(leak)
 
+
+def fit(time, if_diff, rf_diff, f_lo, step_starts, settle, periods, order=1):
+    """Fit a three-step record.
+
+    The IF level of a step is its window mean, and the RF pin amplitude comes
+    from the fLO phasors over the same windows.
+    """
+    begins, window = windows(f_lo, step_starts, settle, periods)
+    levels = step_levels(time, if_diff, begins, window)
+    pin_amplitude, pin_leak = pin_fit(time, rf_diff, f_lo, begins, periods, order)
     amplitude, phase, offset = solve(levels, order)
-    return ThreePhase(amplitude, phase, offset, pin_amplitude, abs(leak))
+    return ThreePhase(amplitude, phase, offset, pin_amplitude, pin_leak)

@@ -22,17 +22,17 @@
 * ones, so Q lags I by 90 deg at the IF and a tone above the LO lands at a
 * positive frequency of I + jQ.
 
-.subckt julquad_iq_rf rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n vi_p vi_n vq_p vq_n ib_gm vdd vss
+.subckt julquad_iq_rf rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n vi_p vi_n vq_p vq_n ib_gm vlo vdd vss
 xgm     rf_p rf_n gm_p gm_n ib_gm vdd vss                   transconductor
 
 * coupling capacitors, 3 pF (22 ohm at 2.4 GHz)
 xccp    gm_p cc_p  cap_cmim w=44.7u l=44.7u m=1
 xccn    gm_n cc_n  cap_cmim w=44.7u l=44.7u m=1
 
-xph0    lo_i_n lo_q_p ph0   vdd_lo vss                      lo_quarter
-xph90   lo_q_n lo_i_n ph90  vdd_lo vss                      lo_quarter
-xph180  lo_i_p lo_q_n ph180 vdd_lo vss                      lo_quarter
-xph270  lo_q_p lo_i_p ph270 vdd_lo vss                      lo_quarter
+xph0    lo_i_n lo_q_p ph0   vlo vdd_lo vss                  lo_quarter
+xph90   lo_q_n lo_i_n ph90  vlo vdd_lo vss                  lo_quarter
+xph180  lo_i_p lo_q_n ph180 vlo vdd_lo vss                  lo_quarter
+xph270  lo_q_p lo_i_p ph270 vlo vdd_lo vss                  lo_quarter
 
 * Zero-volt test point at which the current bench reads the LO generator's
 * share. A plain wire in every other bench.
@@ -56,8 +56,8 @@ xwccn   cc_n  vss  cparasitic c=20f
 * ----------------------------------------------------------------------------
 
 .subckt julquad_iq rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n ibias vdd vss
-xbias   ibias ib_gm ib_amp_p_i ib_amp_n_i ib_cmfb_i ib_amp_p_q ib_amp_n_q ib_cmfb_q vref vdd vss  bias_iq
-xrf     rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n vi_p vi_n vq_p vq_n ib_gm vdd vss  julquad_iq_rf
+xbias   ibias ib_gm ib_amp_p_i ib_amp_n_i ib_cmfb_i ib_amp_p_q ib_amp_n_q ib_cmfb_q vref vlo vdd vss  bias_iq
+xrf     rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n vi_p vi_n vq_p vq_n ib_gm vlo vdd vss  julquad_iq_rf
 xifi    vi_p vi_n amp_i_p amp_i_n if_i_p if_i_n ib_amp_p_i ib_amp_n_i ib_cmfb_i vref vdd vss  julquad_if
 xifq    vq_p vq_n amp_q_p amp_q_n if_q_p if_q_n ib_amp_p_q ib_amp_n_q ib_cmfb_q vref vdd vss  julquad_if
 

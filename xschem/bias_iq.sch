@@ -44,8 +44,9 @@ C {opin.sym} -380 -250 0 0 {name=p6 lab=ib_amp_p_q}
 C {opin.sym} -380 -220 0 0 {name=p9 lab=ib_amp_n_q}
 C {opin.sym} -380 -190 0 0 {name=p10 lab=ib_cmfb_q}
 C {opin.sym} -380 -160 0 0 {name=p11 lab=vref}
-C {iopin.sym} -400 -130 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 -100 0 0 {name=p8 lab=vss}
+C {opin.sym} -380 -130 0 0 {name=p12 lab=vlo}
+C {iopin.sym} -400 -100 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -400 -70 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 -20 0 0 {name=R1
 w=1e-6
 l=19e-6
@@ -357,3 +358,54 @@ C {lab_pin.sym} 2370 -280 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 2330 -250 0 0 {name=l118 lab=pmos_gate}
 C {lab_pin.sym} 2370 -220 0 1 {name=l119 lab=ib_amp_n_q}
 C {lab_pin.sym} 2370 -250 0 1 {name=l120 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -250 0 0 {name=M25
+l=2u
+w=160u
+ng=20
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=32.8e-12
+ad=30.4e-12
+ps=184.2e-6
+pd=167.6e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 2620 -280 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 2580 -250 0 0 {name=l202 lab=pmos_gate}
+C {lab_pin.sym} 2620 -220 0 1 {name=l203 lab=vlo}
+C {lab_pin.sym} 2620 -250 0 1 {name=l204 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -100 0 0 {name=M30
+l=0.13u
+w=10u
+ng=5
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=2.2e-12
+ad=2.2e-12
+ps=14.2e-6
+pd=14.2e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 2620 -130 0 1 {name=l205 lab=vlo}
+C {lab_pin.sym} 2580 -100 0 0 {name=l206 lab=vlo}
+C {lab_pin.sym} 2620 -70 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 2620 -100 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2800 -100 0 0 {name=C1
+model=cap_cmim
+w=36.5u
+l=36.5u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2800 -130 0 0 {name=l209 lab=vlo}
+C {lab_pin.sym} 2800 -70 0 0 {name=l210 lab=vss}
+T {LO gate bias source} 2590 -320 0 0 0.2 0.2 {}
+T {replica switch, L 0.13u at
+about the turn-on current
+density: vlo sits near turn-on
+less 0.3 V and the body effect,
+100 uA to recharge the gates'
+bias within a few ns} 2480 20 0 0 0.2 0.2 {}
+T {2 pF holds vlo against
+the four gate currents} 2780 -20 0 0 0.2 0.2 {}

@@ -1,0 +1,38 @@
+julquad_iq LO leakage bench
+* ============================================================================
+* iq_leakage.sp  LO leakage of the quadrature mixer at the RF pins
+* ============================================================================
+
+.param flo      = 2.4e9
+.param tstart   = 60n
+.param periods  = 48
+.param tstop    = {tstart + periods/flo + 1n}
+.param lo_run   = 1
+.param lo_i     = 1
+.param lo_q     = 0
+
+.csparam flo={flo}
+.csparam tstart={tstart}
+.csparam periods={periods}
+.csparam tstop={tstop}
+
+.include iq_mixer.inc
+
+vrfp   rf_p_src 0 0
+vrfn   rf_n_src 0 0
+
+.save v(rf_p) v(rf_n)
+
+.control
+tran 1p $&tstop 0 2p
+let rf_diff = v(rf_p) - v(rf_n)
+set wr_singlescale
+set wr_vecnames
+wrdata leakage.dat rf_diff
+
+echo "leak_lo_hz = $&flo"
+echo "leak_start_s = $&tstart"
+echo "leak_periods = $&periods"
+.endcontrol
+
+.end
