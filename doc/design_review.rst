@@ -11,7 +11,9 @@ Design review
 The plan was reviewed twice before design work by reviewers who had no part
 in it. They worked concrete cases by hand and reported only faults they could
 show. The first landed circuit was reviewed the same way, with simulations
-of its own, which gave the findings R2 to R7. The table below gives each
+of its own, which gave the findings R2 to R7, and so was the signed-off
+mixer, which gave R8 to R11. The plan of the quadrature mode was reviewed by
+one more reviewer, which gave Q1 to Q5. The table below gives each
 finding with its failing case, its severity, the fix taken and the test or
 run that covers it. Serious findings carry an S.
 
@@ -180,3 +182,81 @@ run that covers it. Serious findings carry an S.
      - minor
      - The comment now says that the figure includes it.
      - the current bench as read
+   * - R8
+     - The intercept is a small-signal figure. At -21.4 dBm a tone the
+       gain is compressed by 1.1 dB at tt and 1.9 dB at slow_cold, and an
+       adjacent-channel interferer reaches the mixer near -20 dBm, yet no
+       compression point is stated.
+     - serious
+     - A compression bench at three corners outside CI, and a gain and swing
+       of the quadrature mode that keep its compression point at -20 dBm or
+       above.
+     - not built yet (pending list, key compression)
+   * - R9
+     - The first noise attempt and a crossing that tracks turn-on were left
+       unused, so input_noise stays at 5.10 nV/rtHz at fast_hot.
+     - moderate
+     - Keep the larger first-stage loads and let the LO crossing track the
+       switch turn-on in both modes. The quadrature mode's gates now ride
+       on a bias from a replica switch (failure note 9.3); julquad's LO is
+       unchanged.
+     - input_noise at every corner, not met yet (pending list)
+   * - R10
+     - The noise estimate counts one sideband per harmonic, as the
+       quadrature receiver sees it, while julquad alone is a real path.
+     - minor
+     - The datasheet gives both figures.
+     - not built yet (pending list, key noise_figures)
+   * - R11
+     - The drawn op-amp's input fingers are 15 um wide against the model's
+       10 um, so the extracted view differs from the schematic by a model
+       artefact.
+     - moderate
+     - Draw every finger at 10 um or less when the op-amp is next drawn.
+     - not built yet (pending list, key opamp_fingers)
+   * - Q1
+     - Rail-to-rail 25% pulses that never overlap at fast_hot leave every
+       switch off for 15 to 20% of the period at slow_cold.
+     - serious
+     - The crossing is a row and the gap is printed. The gap cost 14 dB of
+       gain at slow_cold with rail-to-rail pulses (failure note 9.2), so the
+       gates are AC-coupled and biased from a replica switch.
+     - quarter_crossing_margin at every corner and at the crossings, the
+       gap printed beside it, iq_gain_i and iq_gain_q at slow_cold
+   * - Q2
+     - The supply budget undercounted the LO: four phases take about
+       3.1 mA.
+     - moderate
+     - LO budget 3.3 mA and 8.6 mA in all, measured on the first cut before
+       anything else of the mode was sized. The gap was closed by the gate
+       bias, not by stronger drivers.
+     - iq_supply_current at tt, with lo_share_ma printed (2.56 mA on the
+       first cut)
+   * - Q3
+     - Image rejection over mismatch from the whole mixer would take CI past
+       45 minutes.
+     - serious
+     - The whole-mixer three-phase runs once a corner. The seeds run on the
+       model of the mode, composed from two short block decks of the whole
+       julquad_iq instance, so every device draws the same mismatch as in
+       the whole mixer.
+     - iq_model_image_rejection (5 seeds, three corners), ``make iq-seeds``
+       beside it, the CI wall time
+   * - Q4
+     - The plan's test of the image sign was inverted.
+     - moderate
+     - The convention is where the wanted channel lands: a tone above the
+       LO comes out at +fIF of I + jQ. The Q quad takes ph270 on its direct
+       switches, so with the RF phase stepped by +120 deg a correct record
+       gives theta_Q - theta_I = -90 deg. The plan's +90 deg holds for the
+       other Q wiring, whose tone lands at -fIF of I + jQ.
+     - the routine's tests (``tests/test_quadrature.py``), the iq_tone row
+       at tt
+   * - Q5
+     - Each TIA's running source is a 2x2 admittance whose cross term is
+       about as large as its own term, which a one-pair replica misses.
+     - moderate
+     - A replica of the quadrature RF side measures the matrix, and the held
+       benches and the model put it at the TIA inputs.
+     - iq_tone against the three-phase gain times the held ratio at tt
+       (within 0.5 dB on both paths)

@@ -221,3 +221,81 @@ of the model kept. The whole estimate is the model's ``noise_nv``.
    The 25% duty-cycle LO of later work has no overlap. Until then the row
    stands unmet at fast_hot with the design's 5.10 nV/rtHz, and none of the
    attempts was drawn.
+
+9. Quadrature LO
+----------------
+
+The figures below come from the quarter_crossing bench and the model of the
+quadrature mode (``iq_model``) on the configured view, at the corner given.
+
+9.1 First-cut pulse generator stalled at slow_cold
+   The first NOR2 had an 8 um PMOS stack and its output stage drove the
+   switch gates rail to rail. At slow_cold the pulses peaked at 0.49 V
+   against a switch turn-on of 856 mV, so neither quad conducted, and at
+   fast_hot adjacent phases crossed 219 mV above turn-on. A quarter period is
+   104 ps, and the stacked PMOS could not lift the NOR output within it at
+   1.08 V and -10 C.
+
+9.2 Rail-to-rail pulses traded the fast_hot crossing against slow_cold
+   Six sizings of the NOR2 and its two inverters were tried: skew in the
+   inverters only, sizes for slow_cold, skew from the NOR input thresholds,
+   an optimiser over every width with the LO pin load capped, and L 0.25 um
+   on the pulse-ending devices. Each moved along one curve, since the pulse
+   start (PMOS stack, stage-1 NMOS) slows twice as much from fast_hot to
+   slow_cold as the pulse end. The best met the crossing row at six corners
+   (112 mV at fast_hot) only with the whole 3.3 mA LO budget, left no switch
+   on for 66% of the period at slow_cold, and failed with 30 fF of route on
+   each phase. With it the model gave each path 9.3 dB at slow_cold against
+   23.0 dB at tt, under the 18 dB row.
+
+9.3 Fix: AC-coupled gates with a bias that tracks turn-on
+   Each pulse generator now drives its two switch gates through 1 pF, and
+   2.6 kohm returns each gate to a bias from a replica switch, a diode of
+   L 0.13 um in the bias block. The gate then rides about 0.3 V under the
+   turn-on voltage at every corner, and a pulse that does not reach vdd at
+   slow_cold still turns its switches fully on. The drivers shrank to 0.8 of
+   the rail-to-rail sizing. The crossing margin is 76 to 272 mV, the LO takes
+   2.8 mA at tt, and each path converts with at least 22.3 dB at every
+   corner.
+
+9.4 A weak gate bias read as I/Q error after the LO started
+   The first gate bias was a 20 uA diode. When the LO starts, the gates
+   draw a net charge from the bias, and 20 uA took about 30 ns to restore
+   it. The model's short RF steps, 15 ns after the start, read that
+   recovery as a gain and phase difference between the paths: 44.6 dB of
+   image rejection at slow_cold without mismatch, 74 dB after 100 ns. The
+   diode now takes 100 uA and settles in about 20 ns, and the model's RF
+   steps start 60 ns after the LO.
+
+9.5 Replica transient stopped on a source tied to a switch
+   The running-admittance replica held its TIA inputs with voltage sources
+   straight on the quad outputs. With the AC-coupled gates one of its three
+   transients stopped at the first LO edge with "timestep too small". Each
+   source now drives its input through 1 ohm, which moves the admittance by
+   less than 0.1%.
+
+9.6 Image rejection of the model under 30 dB at slow_cold
+   Over five mismatch seeds the model of the quadrature mode gives at
+   least 42 dB at tt and 43 dB at fast_hot, but 28.4 dB at slow_cold
+   (seed 1: gain ratio 1.072, phase error -1.5 deg). The gate waveforms of
+   that seed show the rising edges of the four phases 100.5, 106.2, 103.8
+   and 106.2 ps apart, against 104.2 ps. At ss, 1.08 V and -10 C each
+   pulse generator's three stages switch slowly, so the mismatch of their
+   0.13 um devices moves each phase's start by up to 2.5 ps, and with each
+   switch above turn-on for only 69 ps the two paths' windows differ by
+   several percent. The attempts below were judged by the largest error of
+   the four start spacings over five seeds at slow_cold, on a sizing bench
+   of the four generators and both quads with the tracking bias, outside
+   the project. It was 2.3 ps for the design as it stands.
+
+   - Attempt 1: faster pulse start, a 24 um PMOS stack, with the gate bias
+     lowered to keep the crossing margin at fast_hot. Largest error 2.7 ps.
+   - Attempt 2: a 5 um first inverter, so that the NOR output swings fully
+     at slow_cold. Largest error 2.7 ps.
+   - Attempt 3: every device of the generators 1.25 times wider, 0.47 mA
+     more at tt. Largest error 2.3 ps.
+
+   The error follows the delay mismatch of three slow stages, which falls
+   only with the square root of device area, so halving it would take about
+   four times the LO current, beyond the supply row. The row stays unmet at
+   slow_cold in the pending list.

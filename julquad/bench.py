@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 from julquad import quadrature, threephase
-from julquad.records import RecordError, dbm_into, phasor, read_figures, read_wrdata
+from julquad.records import (TONE, RecordError, dbm_into, phasor, read_figures, read_wrdata,
+                             tone_window)
 
 SOURCE_OHMS = 100.0
 
@@ -78,18 +79,11 @@ def supply(folder):
 # ----------------------------------------------------------------------------
 
 def tone(folder):
-    settings = read_figures(folder / "run.log", ["tone_rf_hz", "tone_if_hz", "tone_start_s",
-                                                 "tone_periods"])
+    settings = read_figures(folder / "run.log", TONE)
     record = read_wrdata(folder / "tone.dat", columns=("if_diff", "rf_diff"))
-    f_rf, f_if = settings["tone_rf_hz"], settings["tone_if_hz"]
-    periods = settings["tone_periods"]
-    rf_periods = periods * f_rf / f_if
-    if periods != int(periods) or abs(rf_periods - round(rf_periods)) > 1e-6:
-        raise RecordError("the tone window is not a whole number of IF and RF periods")
-    start = settings["tone_start_s"]
-    if_amplitude = abs(phasor(record["time"], record["if_diff"], f_if, start, int(periods)))
-    pin_amplitude = abs(phasor(record["time"], record["rf_diff"], f_rf, start,
-                               int(round(rf_periods))))
+    f_rf, f_if, start, rf_periods, periods = tone_window(settings)
+    if_amplitude = abs(phasor(record["time"], record["if_diff"], f_if, start, periods))
+    pin_amplitude = abs(phasor(record["time"], record["rf_diff"], f_rf, start, rf_periods))
     say("if_amplitude_mv", 1e3 * if_amplitude)
     say("pin_amplitude_mv", 1e3 * pin_amplitude)
     say("gain_db", 20.0 * math.log10(if_amplitude / pin_amplitude))

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from julquad import threephase
-from julquad.records import RecordError, phasor, read_figures, read_wrdata
+from julquad.records import TONE, RecordError, phasor, read_figures, read_wrdata, tone_window
 from julquad.threephase import ThreePhase
 
 # Image rejection is clipped to plus or minus this value, so that a row
@@ -232,23 +232,14 @@ def tone_pair_rejection_db(wanted, image):
     return ratio_db(abs(wanted_tone) ** 2, abs(image_tone) ** 2)
 
 
-TONE = ["tone_rf_hz", "tone_if_hz", "tone_start_s", "tone_periods"]
-
-
 def tone_record(folder):
     """Both outputs of iq_tone.dat at the IF, with the settings of run.log."""
     settings = read_figures(folder / "run.log", TONE)
     record = read_wrdata(folder / "iq_tone.dat", columns=("if_i_diff", "if_q_diff", "rf_diff"))
-    f_rf, f_if = settings["tone_rf_hz"], settings["tone_if_hz"]
-    periods = settings["tone_periods"]
-    rf_periods = periods * f_rf / f_if
-    if periods != int(periods) or abs(rf_periods - round(rf_periods)) > 1e-6:
-        raise RecordError("the tone window is not a whole number of IF and RF periods")
-
-    start = settings["tone_start_s"]
-    outputs = [phasor(record["time"], record[column], f_if, start, int(periods))
+    f_rf, f_if, start, rf_periods, periods = tone_window(settings)
+    outputs = [phasor(record["time"], record[column], f_if, start, periods)
                for column in ("if_i_diff", "if_q_diff")]
-    pin = abs(phasor(record["time"], record["rf_diff"], f_rf, start, int(round(rf_periods))))
+    pin = abs(phasor(record["time"], record["rf_diff"], f_rf, start, rf_periods))
     if pin <= 0:
         raise RecordError("the RF pins carry no signal at the tone")
     return Tone(pin, complex(outputs[0]), complex(outputs[1]))

@@ -127,3 +127,16 @@ def dbm_into(amplitude, resistance):
     if amplitude <= 0:
         raise RecordError("no power to express in dBm")
     return 10.0 * math.log10(amplitude ** 2 / (2.0 * resistance) / 1e-3)
+
+
+TONE = ["tone_rf_hz", "tone_if_hz", "tone_start_s", "tone_periods"]
+
+
+def tone_window(settings):
+    """RF and IF frequency, start and whole RF and IF periods of a tone's window."""
+    f_rf, f_if = settings["tone_rf_hz"], settings["tone_if_hz"]
+    periods = settings["tone_periods"]
+    rf_periods = periods * f_rf / f_if
+    if periods != int(periods) or abs(rf_periods - round(rf_periods)) > 1e-6:
+        raise RecordError("the tone window is not a whole number of IF and RF periods")
+    return f_rf, f_if, settings["tone_start_s"], int(round(rf_periods)), int(periods)
