@@ -40,7 +40,7 @@ xrrf     rrf_p rrf_n rlo_i_p rlo_i_n rlo_q_p rlo_q_n rvi_p rvi_n rvq_p rvq_n rib
 rrrfp    rrf_p 0 50
 rrrfn    rrf_n 0 50
 
-* LO, held in ph0
+* LO, held until the replica's own transients
 vrloip   rlo_i_p_src 0 pulse({vdd} {vdd} {tlo/2} {tedge} {tedge} {tlo/2-tedge} {tlo})
 vrloin   rlo_i_n_src 0 pulse(0 0 {tlo/2} {tedge} {tedge} {tlo/2-tedge} {tlo})
 vrloqp   rlo_q_p_src 0 pulse(0 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})

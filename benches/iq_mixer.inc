@@ -1,11 +1,13 @@
 * ============================================================================
 * iq_mixer.inc  julquad_iq with its bench supply, LO, RF port and IF load
 * ============================================================================
-* The including deck sets flo and lo_run (1 running, 0 held). A held LO
-* stands in one phase, set by lo_i and lo_q, the levels of lo_i_p and
-* lo_q_p: ph0 (1, 0), ph90 (1, 1), ph180 (0, 1), ph270 (0, 0). A running LO
-* starts in ph0, so lo_i = 1 and lo_q = 0 with it, and the operating point
-* of an AC analysis then holds ph0. The deck drives rf_p_src and rf_n_src.
+* The including deck sets flo and lo_run (1 running, 0 held). Held pins
+* stand in the state of one phase, set by lo_i and lo_q, the levels of
+* lo_i_p and lo_q_p: ph0 (1, 0), ph90 (1, 1), ph180 (0, 1), ph270 (0, 0).
+* The switch gates are AC-coupled, so with the pins held every gate rests at
+* its bias and no quad conducts, whichever state the pins stand in. A
+* running LO starts from the pins of ph0, so lo_i = 1 and lo_q = 0 with it.
+* The deck drives rf_p_src and rf_n_src.
 
 .include ../spice/julquad_iq.spice
 

@@ -26,7 +26,7 @@ xdut   rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n ibias v
 vdd    vdd 0 pwl(0 0 {ramp} {vdd})
 ibias  vdd ibias pwl(0 0 {ramp} 20u)
 
-* LO held in ph0
+* LO pins held, every switch gate at its bias
 rloip  vdd lo_i_p 50
 rloin  lo_i_n 0 50
 rloqp  lo_q_p 0 50

@@ -1,8 +1,7 @@
 * ============================================================================
 * iq_three_phase.inc  three-phase transient of the quadrature mixer
 * ============================================================================
-* The including deck follows it with the held-LO analyses, which hold ph0
-* first, as the operating point of a running LO does.
+* The including deck follows it with the held-LO analyses.
 
 * ----------------------------------------------------------------------------
 * Settings

@@ -498,7 +498,13 @@ at fast_hot would meet the limit, which the 25% duty-cycle LO of later work
 brings.
 
 The intercept is the small-signal one. The whole mixer clips at -26 dBm a
-tone at every corner. The routes between the drawn cells are not drawn, and
+tone at every corner.
+
+The quadrature mode's model gives 28.4 dB of image rejection at slow_cold
+for the worst of five seeds, under its 30 dB row. At ss, 1.08 V and -10 C
+the mismatch of the pulse generators' delays moves each phase's start by
+up to 2.5 ps, and each switch is above turn-on for only 69 ps of the
+period. Its intercept, compression point and noise are not yet stated. The routes between the drawn cells are not drawn, and
 estimated loads of 10 to 20 fF stand in for them.
 
 8. Drawn blocks
@@ -548,3 +554,145 @@ their own sign-off configurations. The table gives their size.
 .. figure:: layout/cmfb.png
 
    CMFB, common-centroid sense and reference array inside a ring of ties.
+
+9. Quadrature mode
+------------------
+
+``julquad_iq`` is the quadrature mixer of the radio: I and Q outputs from
+one transconductor, whose current four non-overlapping 25% LO phases steer
+into two quads and two TIAs in turn. Each phase comes from a pulse generator
+(``lo_quarter``, a NOR2 and two inverters) that drives its two switch gates
+through a 1 pF capacitor, and each gate returns through 2.6 kohm to a bias
+from a replica switch, about 0.3 V under the switch turn-on voltage at every
+corner. A pulse that does not reach vdd at slow_cold still turns its
+switches fully on, and adjacent phases cross well under turn-on at
+fast_hot. The quads, op-amps and CMFBs are those of ``julquad``, and the
+bias block adds the legs of the second TIA and the gate bias.
+
+The ports differ from those of section 2 as the table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Bench connection
+   * - lo_i_p, lo_i_n, lo_q_p, lo_q_n
+     - in
+     - 0 to vdd square waves, Q lagging I by 90 deg
+     - 50 ohm each, 30 ps edges
+   * - if_i_p, if_i_n, if_q_p, if_q_n
+     - out
+     - common mode about 0.6 V
+     - 10 kohm in parallel with 2 pF each to vss
+
+A tone above the LO lands at a positive frequency of I + jQ, so the complex
+filter that follows the mixer passes +0.5 to +3 MHz.
+
+The rows of this mode are the project's own. The table gives each at the
+three corners, from the views that ``signoff/julquad_iq.toml`` simulates:
+the quad, op-amp and CMFB from their merged extraction, and the
+transconductor, bias block and pulse generators from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 12 12 12
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Gain of the I path at 3 MHz (dB)
+     - at least 18
+     - 23.17
+     - 22.31
+     - 22.33
+   * - Gain of the Q path at 3 MHz (dB)
+     - at least 18
+     - 23.17
+     - 22.30
+     - 22.33
+   * - Image rejection at 3 MHz, nominal (dB)
+     - at least 30
+     - 76.7
+     - 73.5
+     - 82.9
+   * - Image rejection, model, worst of 5 seeds (dB)
+     - at least 30
+     - 42.4
+     - 28.4, missed
+     - 43.5
+   * - Image rejection, transistors, worst of 5 seeds (dB)
+     - printed
+     - 42.2
+     - 28.0
+     - 43.2
+   * - 2.403 GHz tone to +3 MHz, lower path (dB)
+     - at least 18
+     - 23.17
+     - not run
+     - not run
+   * - Same tone at -3 MHz under +3 MHz (dB)
+     - at least 30
+     - 93.8
+     - not run
+     - not run
+   * - Adjacent LO phases crossing under switch turn-on (mV)
+     - at least 50
+     - 140.1
+     - 272.0
+     - 76.2
+   * - Time with no switch above turn-on
+     - printed
+     - 9.6%
+     - 33.6%
+     - 3.8%
+   * - Supply current (mA)
+     - at most 9
+     - 8.36
+     - not run
+     - not run
+   * - TIA loop phase margin, both TIAs (deg)
+     - at least 55
+     - 103.9
+     - 90.2
+     - 100.7
+   * - CMFB loop phase margin, both TIAs (deg)
+     - at least 50
+     - 81.8
+     - 88.3
+     - 76.5
+   * - Start-up, input common mode against vref (mV)
+     - at most 20
+     - 3.41
+     - 9.59
+     - 1.78
+   * - Start-up, transconductor outputs (mV)
+     - at most 20
+     - 0.0004
+     - 0.0009
+     - 0.0004
+   * - Differential IF offset, LO held, worst seed (mV)
+     - at most 25
+     - 5.38
+     - 5.74
+     - 4.99
+   * - LO leakage at the RF pins (dBm), stretch
+     - at most -60
+     - -84.2
+     - -84.8
+     - -85.3
+
+The figures come from run E5, ``.ci/run`` on a clean clone of commit
+1d5d84a, except the whole mixer's seeds (run QS1, ``make iq-seeds``) and
+the time with no switch above turn-on (run QL1). Both are listed in the
+verification runs.
+
+With the LO held every gate rests at its bias, so no quad conducts, and the
+held benches drive the TIA inputs with the running RF side in place as its
+2x2 admittance. The model's image rejection misses its row at slow_cold,
+and so does the whole mixer at the same seed, where mismatch moves each
+phase's start by up to 2.5 ps in a conduction window of about 69 ps
+(section 7).

@@ -30,6 +30,9 @@ The figures below come from these runs, all on 2026-12-25:
 - run E4, ``.ci/run`` on a clean clone of commit b3031f6, after the record
   readers were merged. It ended in SIGNOFF PASS with every figure of E3,
   in 23.1 minutes;
+- run E5, ``.ci/run`` on a clean clone of commit 1d5d84a with an empty
+  HOME, with both modes. The mixer's figures are those of E3, again with
+  SIGNOFF PASS, and section 12 gives the quadrature mode's;
 - run M1, ``signoff sim signoff/julquad.toml model`` of commit 42f3d5b,
   the model bench on the extracted view at the three corners;
 - run MS1, ``signoff sim signoff/julquad.toml model --schematic`` of the
@@ -611,3 +614,429 @@ above the -10 dBm limit by 7.2 dB or more.
 
 The model's gain and intercept against IF are curves of the datasheet
 (``doc/datasheet.rst``, section 5).
+
+12. Quadrature mode
+-------------------
+
+The figures of the quadrature mode come from these runs, all on
+2026-12-25 and all on the configured view of ``signoff/julquad_iq.toml``
+(the quad, op-amp and CMFB from their merged extraction, the rest from
+schematics):
+
+- run QL1, ``signoff sim signoff/julquad_iq.toml quarter_crossing`` at the
+  three corners, and run QX1, ``signoff sim
+  signoff/crossings/crossings_iq.toml`` with quarter_crossing,
+  iq_if_response, iq_offset, iq_loop and iq_startup at fast_low, ss_bcs and
+  ff_wcs, both of commit a242dbd;
+- run QM1, ``signoff sim signoff/julquad_iq.toml iq_model`` at five seeds
+  and three corners, and run QM2, the same with ``--samples 0``, both of
+  commit a242dbd;
+- run QH1, ``signoff sim signoff/julquad_iq.toml iq_if_response`` at the
+  three corners of commit a242dbd;
+- run QS1, ``make iq-seeds`` of commit a242dbd;
+- run E5, ``.ci/run`` on a clean clone of commit 1d5d84a with an empty HOME, whose ``signoff run
+  signoff/julquad_iq.toml`` ends in SIGNOFF OPEN with the model's image
+  rejection at slow_cold as its one open row.
+
+12.1 LO phases
+~~~~~~~~~~~~~~
+
+The quarter_crossing bench runs the four pulse generators and the RF side
+of the mixer with its TIA inputs tied to 0.3 V, settles for 100 LO periods
+and measures four. The crossing is the highest level at which two adjacent
+gates are both up, and the gap the share of the period with every gate
+under turn-on. Widths are at turn-on. Runs QL1 and QX1 gave the values
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Turn-on (mV)
+     - Crossing (mV)
+     - Margin (mV)
+     - Gap
+     - Width (ps)
+     - Highest gate (V)
+     - Gate bias (V)
+     - LO current (mA)
+   * - tt
+     - 779.1
+     - 639.0
+     - 140.1
+     - 9.6%
+     - 94.2
+     - 1.383
+     - 0.538
+     - 2.81
+   * - slow_cold
+     - 856.3
+     - 584.3
+     - 272.0
+     - 33.6%
+     - 69.4
+     - 1.125
+     - 0.610
+     - 1.89
+   * - fast_hot
+     - 693.1
+     - 616.9
+     - 76.2
+     - 3.8%
+     - 101.0
+     - 1.391
+     - 0.461
+     - 3.35
+   * - fast_low
+     - 693.1
+     - 564.1
+     - 129.0
+     - 9.6%
+     - 94.0
+     - 1.214
+     - 0.460
+     - 2.60
+   * - ss_bcs
+     - 856.3
+     - 582.2
+     - 274.1
+     - 33.6%
+     - 69.2
+     - 1.124
+     - 0.610
+     - 1.89
+   * - ff_wcs
+     - 693.1
+     - 572.6
+     - 120.5
+     - 9.6%
+     - 94.3
+     - 1.228
+     - 0.460
+     - 2.61
+
+The four phases agree in width within 0.01 ps and are spaced a quarter
+period apart within 0.003 ps without mismatch. The highest gate voltage,
+1.39 V at fast_hot, stays under the 1.5 V that the kit's models allow
+between any two terminals. The gap at slow_cold is twice the plan's 15%.
+Each path still converts with 22.30 dB there against 23.17 dB at tt
+(E5), where rail-to-rail pulses of the same generators lost 14 dB (failure
+note 9.2). The gap does cost matching, which section 12.5 gives.
+
+The gap is read on a grid of 1 ps, so corners whose gap differs by less
+than a step print the same figure.
+
+12.2 Running admittance and held IF ratios
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The replica of the RF side holds its four TIA inputs at 0.3 V through
+1 ohm, runs its LO and reads the mean differential current of both pairs
+over 48 LO periods, three times: with no drive, then with each pair held
+10 mV apart. The run with no drive takes out the quads' own current. The
+entries are the current drawn from each pair, (p - n)/2, per volt on each
+pair. The matrix turns with the ring, so it has the complex form i = -Y z
+with z = v_I + j v_Q, and its part in conj(z) is under 2e-4 mS at every
+corner. Both paths give the same figures to the digits shown.
+
+Run QH1 gave the values below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - y_ii, y_qq (mS)
+     - 0.703, 0.703
+     - 0.623, 0.624
+     - 0.718, 0.718
+   * - y_qi, y_iq (mS)
+     - 0.529, -0.529
+     - 0.388, -0.388
+     - 0.547, -0.547
+   * - Y in complex form (mS)
+     - 0.703 + j0.529
+     - 0.624 + j0.388
+     - 0.718 + j0.547
+   * - Held ratio at 3 MHz, wanted (dB, deg)
+     - 0.08, -22.4
+     - -0.15, -24.7
+     - 0.20, -19.6
+   * - Held ratio at 3 MHz, image (dB)
+     - -0.73
+     - -0.77
+     - -0.61
+   * - Flatness 3 MHz against 1 MHz, wanted (dB)
+     - -0.04
+     - -0.23
+     - 0.07
+
+The cross term is 62 to 76% of the own term, an angle of 32 to 37 deg
+against the 45 deg of a quad whose every path takes the whole charge of the
+one before. The ring runs I+, Q-, I-, Q+, so Y turns by a positive angle.
+With the TIA input impedance rising with frequency, the held ratio of the
+wanted channel at 3 MHz against 10 kHz lies within 0.2 dB of unity, and
+that of the image 0.6 to 0.8 dB lower, because the cross term turns the
+other way for the image.
+
+12.3 Three-phase conversion and the direct tone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The conversion bench runs the replica for the running admittance first,
+then the three-phase transient of the whole mixer with the RF phase stepped
+twice by +120 deg, and the held IF ratios after it. Run E5 gave the values
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - RF pin amplitude against the source
+     - 0.946
+     - 0.916
+     - 0.949
+   * - Three-phase gain, I and Q (dB)
+     - 23.09, 23.09
+     - 22.46, 22.45
+     - 22.13, 22.13
+   * - Held IF ratio at 3 MHz, wanted (dB)
+     - 0.08
+     - -0.15
+     - 0.20
+   * - Gain at 3 MHz, I and Q (dB)
+     - 23.17, 23.17
+     - 22.31, 22.30
+     - 22.33, 22.33
+   * - Gain ratio g
+     - 0.9998
+     - 0.9996
+     - 0.9999
+   * - Phase error (deg)
+     - 0.011
+     - -0.001
+     - 0.007
+   * - Image rejection from g and phi, and of an equal tone below the LO (dB)
+     - 76.7, 77.5
+     - 73.5, 74.0
+     - 82.9, 83.5
+   * - Output offset with the LO running and no RF, I and Q (mV)
+     - 0.20, 9.77
+     - 0.99, 6.18
+     - -0.47, 10.18
+
+The three-phase record gives theta_Q - theta_I = -90 deg within the phase
+error shown, as the convention of the routine asks of a correct mixer. The
+direct tone at tt (iq_tone, E5) converts 2.403 GHz to 3 MHz with 23.169 dB
+on the I path and 23.169 dB on the Q path, 0.003 and 0.001 dB under the
+three-phase gain times the held ratio, and its component at -3 MHz of
+I + jQ lies 93.8 dB under the one at +3 MHz. The tone lands at +3 MHz, so
+the sign of the mode is as section 8 of the datasheet states, and the held
+ratio through the 2x2 admittance carries the three-phase figure to 3 MHz
+within the 0.5 dB that the review asked.
+
+The mode takes 8.36 mA at tt (iq_current, E5), of which 2.81 mA is the
+four pulse generators, against the 9 mA row and the 8.6 mA budget. The
+first cut of the pulse generators took 2.56 mA of 8.01 mA, measured before
+anything else of the mode was sized. The loop margins are 90.2 deg or more
+differential and 76.5 deg or more common mode at the three corners, the
+start-up error 9.59 mV at most (slow_cold), the held offset 5.74 mV at
+most over five seeds (slow_cold), and the LO at the RF pins -84.2 dBm at
+most.
+
+12.4 Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run QM2 gave the model's figures without mismatch, and the nominal runs of
+QS1 the whole mixer's at the same commit. The model composes the
+short-circuit currents of both quads into clamped TIA inputs with the TIA
+pair's transfer through the running admittance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - View
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Gain of the I path at 3 MHz (dB)
+     - model
+     - 23.18
+     - 22.34
+     - 22.34
+   * -
+     - transistors
+     - 23.17
+     - 22.31
+     - 22.33
+   * - Gain of the Q path at 3 MHz (dB)
+     - model
+     - 23.18
+     - 22.35
+     - 22.34
+   * -
+     - transistors
+     - 23.17
+     - 22.30
+     - 22.33
+   * - Image rejection (dB)
+     - model
+     - 92.3
+     - 80.2
+     - 84.3
+   * -
+     - transistors
+     - 76.7
+     - 73.5
+     - 82.9
+
+The gains agree within 0.05 dB. Without mismatch the paths are balanced to
+a few thousandths of a dB and of a degree in both views, so the image
+rejection of 74 to 92 dB measures only what is left of the start-up and the
+fit, and the two views need not agree there.
+
+12.5 Image rejection over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run QM1 gave the model's image rejection at five seeds of each corner, and
+run QS1 the whole mixer's at the same seeds. Every deck of both places the
+mixer first, so each device draws the same mismatch in both. The table
+gives the lower of the two readings of section 12.3 (dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - tt, model
+     - tt, transistors
+     - slow_cold, model
+     - slow_cold, transistors
+     - fast_hot, model
+     - fast_hot, transistors
+   * - 1
+     - 51.4
+     - 51.0
+     - 28.4
+     - 28.0
+     - 55.2
+     - 55.6
+   * - 2
+     - 42.4
+     - 42.2
+     - 36.3
+     - 36.2
+     - 43.5
+     - 43.2
+   * - 3
+     - 54.4
+     - 53.1
+     - 61.6
+     - 55.7
+     - 57.8
+     - 56.0
+   * - 4
+     - 44.0
+     - 44.7
+     - 35.3
+     - 35.8
+     - 46.7
+     - 47.5
+   * - 5
+     - 51.9
+     - 53.1
+     - 32.6
+     - 32.3
+     - 47.8
+     - 47.8
+
+Below 45 dB the two agree within 0.7 dB. Above it they part by up to 6 dB.
+There the image lies 50 to 60 dB under the wanted tone, and the model's
+clamped TIA inputs and the whole mixer's start-up leave different residues
+of a few thousandths of a dB and of a degree. The worst seed is the same in both:
+seed 1 at slow_cold, with the Q path 7.7% above the I path and a phase
+error of -1.7 deg in the whole mixer (28.0 dB), against 7.2% and -1.5 deg
+in the model (28.4 dB). Both miss the 30 dB row there, and failure note
+9.6 traces it to the start of each 25% phase, which the pulse generators'
+mismatch moves by up to 2.5 ps at slow_cold. ``make iq-seeds`` itself
+ends with an error, because its own row misses at that seed.
+
+12.6 Crossings
+~~~~~~~~~~~~~~
+
+Run QX1 held every row of the mode's short benches at the three crossings.
+The crossing margin was 129.0, 274.1 and 120.5 mV at fast_low, ss_bcs and
+ff_wcs, the differential and common-mode loop margins at least 99.0 and
+77.9 deg, the start-up error at most 8.96 mV (ff_wcs), the offset at most
+6.09 mV over five seeds, and the wanted IF flatness from 3 MHz to 1 MHz
+within 0.21 dB (ff_wcs, -0.21 dB).
+
+12.7 Running offset of the Q path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the LO running and no RF, the Q output sits about 10 mV off zero and
+the I output within 1 mV, without mismatch (iq_current at tt: 9.73 and
+0.24 mV). The replica shows the same as a current of about -1.9 uA into the
+Q pair with no drive, and none with the quad from its schematic, so it
+comes from the drawn quad's coupling to its LO lines. The cause was not
+traced further. The offset row is taken with the LO held, as for julquad,
+so it does not see this, and the current bench prints it.
+
+12.8 Run time
+~~~~~~~~~~~~~
+
+Run E5 took 29.8 minutes (1786 s) of wall time on 8 cores, with the
+Python environment, the layouts and their extraction included. The two
+mixers' configurations run side by side with the four blocks': julquad's
+spec check took 1501 s and its faults check 230 s, julquad_iq's spec check
+1607 s and its fault 47 s. The largest shares, as the summed wall time of
+each bench's runs while both configurations share the cores, are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Summed time (s)
+     - Longest run (s)
+   * - julquad supply
+     - 15
+     - 7869
+     - 600
+   * - iq_model
+     - 15
+     - 3769
+     - 287
+   * - iq_conversion
+     - 3
+     - 3115
+     - 1125
+   * - julquad conversion
+     - 3
+     - 1607
+     - 592
+   * - iq_loop
+     - 3
+     - 1586
+     - 592
+   * - julquad model
+     - 3
+     - 948
+     - 336
+   * - iq_tone
+     - 1
+     - 901
+     - 901
+
+The run sits at the 30 minute aim. Two changes would bring it under with
+room. The loop bench of the mode simulates its admittance replica beside
+the whole held mixer, three transients of about three minutes each, where
+the conversion bench runs the same replica in a deck of its own in 120 s
+at tt, and taking the matrix the same way would save most of iq_loop's
+1586 s. The model's RF-side deck waits 60 ns for the AC-coupled
+gates and the transconductor to settle before its RF steps, most of each
+run, and a gate bias that starts the gates at their running level would
+shorten it.

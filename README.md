@@ -2,6 +2,8 @@
 
 julquad is a 2.4 GHz current-mode receive mixer for the low-IF Bluetooth LE radio of a wearable patch chip, in IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim). It converts the differential LNA output to a differential IF of 0.5 to 3 MHz and runs on 1.08 to 1.32 V from -10 to 70 C.
 
+A second top level, `julquad_iq`, is the quadrature mixer of the same radio, with I and Q outputs from one transconductor and a 25% LO (section 7).
+
 A pseudo-differential pair of split-gate CMOS inverters turns the RF voltage into a current. Each inverter's NMOS current is mirrored from the 20 uA reference and its PMOS gate is self-biased from its own output, so the current and gm hold at 1.08 V in the slow corner. MIM capacitors couple the current into a passive NMOS double-balanced quad, switched by CMOS inverter LO buffers. The quad feeds the virtual grounds of a fully differential two-stage Miller TIA with Rf and Cf feedback. A continuous-time CMFB holds the TIA inputs, and with them the quad, at 0.3 V, and level-shift sinks at the TIA inputs lift the outputs to about 0.6 V.
 
 ```
@@ -38,6 +40,8 @@ The datasheet, `doc/datasheet.rst`, gives every row of the specification on the 
 | LO crossing above switch turn-on (mV), own row | at least 50 | 89.67 | slow_cold | extracted |
 
 The input noise misses its stretch limit at fast_hot, where the LO overlap lowers the running quad's resistance and raises the op-amp's noise gain. A stretch row gates nothing, so the sign-off passes, and the miss stands in `signoff/pending`, which CI prints, with the three attempts of the design failure notes (section 8). The whole-mixer two-tone of `make two-tone` (run T1 of the verification runs) gives a worst intercept of -4.11 dBm at fast_hot, within 1.35 dB of the model at tt and fast_hot and 2.16 dB above it at slow_cold, where the model's in-phase sum of the RF side's and the TIA's terms is the lower bound (`doc/verification.rst`, section 11).
+
+Run E5, `.ci/run` on a clean clone of commit 1d5d84a with both modes, repeated every figure of this table and again ended in SIGNOFF PASS for `julquad`.
 
 The documents under `doc/` hold the datasheet, the design review's findings, the design failures met and the verification runs.
 
@@ -90,7 +94,10 @@ make sim
 | `make gm-block` | transconductor block bench at tt (gm and current per side) |
 | `make lo-crossing` | LO buffer bench at tt (phase crossing less switch turn-on) |
 | `make two-tone` | whole-mixer two-tone at the three corners and two levels, about 20 minutes |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
+| `make iq-sim` | quadrature conversion bench at tt |
+| `make quarter-crossing` | quadrature LO bench at tt (crossing of adjacent phases under switch turn-on, gap) |
+| `make iq-seeds` | quadrature three-phase of the whole mixer at 5 seeds and three corners, about 40 minutes on 8 cores |
+| `make crossings` | each block's shortest bench of both modes at the crossings of the specification's ranges |
 | `make rules` | LU.b and the wide-metal spacings on every drawn block |
 | `make pictures` | PNG pictures of the drawn blocks into `doc/layout/` |
 | `make curves RUN=NAME` | datasheet curves into `doc/datasheet/` from the finished run in `build/signoff/julquad` |
@@ -100,15 +107,72 @@ make sim
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: bias, transconductor, quad, lo_buffer, tia_opamp, cmfb |
+| `xschem/` | leaf cells: bias, bias_iq, transconductor, quad, lo_buffer, lo_quarter, tia_opamp, cmfb |
 | `spice/julquad.spice` | hand-written top level: the RF side (julquad_rf), the TIA (julquad_if) with Rf, Cf and its input capacitor, and the route loads |
+| `spice/julquad_iq.spice` | hand-written top level of the quadrature mode: its RF side (julquad_iq_rf) and two julquad_if levels |
 | `layout/` | Magic Tcl script of each drawn block, the op-amp's GDS fix, the picture script |
-| `benches/` | ngspice benches, one per figure, with shared includes, and the model's block decks under `benches/model/` |
+| `benches/` | ngspice benches, one per figure, with shared includes (`iq_*` for the quadrature mode), the model's block decks under `benches/model/` and `benches/model_iq/`, and the quadrature conversion's decks under `benches/iq/` |
 | `julquad/` | Python: record fits, the three-phase routine, bench figures, the model and its block fits, the datasheet curves, the finger merge, the rule measurement |
-| `signoff/` | sign-off configurations, the locked limits and the pending list, with `common/` holding the blocks' corners and `crossings/` holding the configuration of `make crossings` |
+| `signoff/` | sign-off configurations, the locked limits and the pending list, with `common/` holding the blocks' corners, `crossings/` the configurations of `make crossings` and `seeds/` that of `make iq-seeds` |
 | `tests/` | pytest tests and the planted faults |
 | `doc/` | datasheet with its curves, design review table, design failures, verification runs, pictures of the drawn blocks |
 
 ## 6. Model
 
 The model (`julquad/model.py`) covers conversion gain, noise folding from 3 fLO and 5 fLO, and in-band third-order nonlinearity. The command bench `model` (`julquad/model_bench.py`) fits it at each corner from three block decks under `benches/model`: the switching function of the quad from its LO gate waveforms, the RF side's a1 and a3 as the current delivered through Cc into the held quad with the TIA in place, with the TIA's transimpedance and the RF side's noise at fLO, 3 fLO and 5 fLO, and the TIA alone at IF, with the running quad's resistance at its inputs and the full IF load, for its third-order term and its noise. It converts a 2.403 GHz tone to 3 MHz in the time domain and prints `gain_db`, `iip3_dbm`, `noise_nv` (an estimate from .noise) and `gain_error_db` against the three-phase conversion, which the same bench simulates. The datasheet's section 6 gives the equations and the fitted values.
+
+## 7. Quadrature mode
+
+The second top level, `julquad_iq` in `spice/julquad_iq.spice`, is the quadrature mixer of the low-IF radio. One transconductor and its coupling capacitors feed two quads on the same Cc nodes, an I quad and a Q quad, which four non-overlapping 25% LO phases switch in turn, so the RF current is never shared between the paths. Each quad feeds its own TIA, the `julquad_if` level of `julquad`. The quad, op-amp and CMFB are the drawn blocks of `julquad`, simulated from their merged extraction. The new leaf is the pulse generator `lo_quarter`, a NOR2 and two inverters, used four times. Its output drives the two switch gates of its phase through 1 pF, and 2.6 kohm returns each gate to a bias from a replica switch in `bias_iq`, so the gates ride about 0.3 V under the switch turn-on voltage at every corner. `bias_iq` is the bias block of `julquad` with legs for the second TIA and the gate bias, so `julquad` pays nothing for this mode.
+
+```
+                                   ph0 / ph180  ┌──────┐  Rf || Cf, Cin  ┌──────────┐
+ rf_p ─┤├─[ inverter ]─┤├──┐   ┌───────────────┤ quad ├─────────────────┤ TIA, I   ├── if_i_p, if_i_n
+                      Cc   ╞═══╡               └──────┘                 └──────────┘
+ rf_n ─┤├─[ inverter ]─┤├──┘   │ ph270 / ph90  ┌──────┐                 ┌──────────┐
+                               └───────────────┤ quad ├─────────────────┤ TIA, Q   ├── if_q_p, if_q_n
+                                               └──────┘                 └──────────┘
+ lo_i_p, lo_i_n, lo_q_p, lo_q_n ──[ lo_quarter x4 ]──┤├── gates, biased from a replica switch
+ ibias ──[ bias_iq ]── transconductor, both TIAs, gate bias
+```
+
+The phases are NORs of two LO inputs: ph0 = NOR(lo_i_n, lo_q_p), ph90 = NOR(lo_q_n, lo_i_n), ph180 = NOR(lo_i_p, lo_q_n) and ph270 = NOR(lo_q_p, lo_i_p). The first input starts the pulse and sits nearest the output in the PMOS stack of every cell, so the four phases have the same delay. The I quad takes ph0 on its direct switches and ph180 on its crossed ones, the Q quad ph270 and ph90, so a tone above the LO lands at a positive frequency of I + jQ.
+
+The ports are those of `julquad` with two LO pairs and two IF pairs.
+
+| Port | Direction | Level | Bench connection |
+|---|---|---|---|
+| rf_p, rf_n | in | AC-coupled inside | 100 ohm differential source, no DC |
+| lo_i_p, lo_i_n, lo_q_p, lo_q_n | in | 0 to vdd square waves, Q lagging I by 90 deg | 50 ohm each, 30 ps edges |
+| if_i_p, if_i_n, if_q_p, if_q_n | out | common mode about 0.6 V | 10 kohm in parallel with 2 pF each to vss |
+| ibias | in | about 0.57 V | 20 uA from a source at vdd |
+| vdd, vss | supply | 1.08 to 1.32 V | |
+
+The rows of this mode are the project's own, in `signoff/julquad_iq.toml` of kind models. The table gives each at the three corners from run E5, `.ci/run` on a clean clone of commit 1d5d84a with an empty HOME, whose sign-off of this mode ends in SIGNOFF OPEN with one row open. The configured view simulates the quad, op-amp and CMFB from their merged extraction and the transconductor, bias block and pulse generators from their schematics, which signoff labels as the schematic.
+
+| Row | Limit | tt | slow_cold | fast_hot | From |
+|---|---|---|---|---|---|
+| Gain of the I path at 3 MHz (dB) | at least 18 | 23.17 | 22.31 | 22.33 | iq_conversion |
+| Gain of the Q path at 3 MHz (dB) | at least 18 | 23.17 | 22.30 | 22.33 | iq_conversion |
+| Image rejection, nominal (dB) | at least 30 | 76.7 | 73.5 | 82.9 | iq_conversion |
+| Image rejection, worst of 5 seeds (dB) | at least 30 | 42.4 | 28.4, missed | 43.5 | iq_model |
+| 2.403 GHz tone to +3 MHz, lower path (dB) | at least 18 | 23.17 | not run | not run | iq_tone |
+| Same tone at -3 MHz under +3 MHz (dB) | at least 30 | 93.8 | not run | not run | iq_tone |
+| LO phases crossing under switch turn-on (mV) | at least 50 | 140.1 | 272.0 | 76.2 | quarter_crossing |
+| Supply current (mA) | at most 9 | 8.36 | not run | not run | iq_current |
+| TIA loop phase margin, both TIAs (deg) | at least 55 | 103.9 | 90.2 | 100.7 | iq_loop |
+| CMFB loop phase margin, both TIAs (deg) | at least 50 | 81.8 | 88.3 | 76.5 | iq_loop |
+| Start-up, input common mode against vref (mV) | at most 20 | 3.41 | 9.59 | 1.78 | iq_startup |
+| Start-up, transconductor outputs (mV) | at most 20 | 0.0004 | 0.0009 | 0.0004 | iq_startup |
+| Differential IF offset, worst seed (mV) | at most 25 | 5.38 | 5.74 | 4.99 | iq_offset |
+| LO leakage at the RF pins (dBm), stretch | at most -60 | -84.2 | -84.8 | -85.3 | iq_leakage |
+
+The LO takes 2.81 mA of the 8.36 mA at tt. The whole-mixer three-phase at the same five seeds (`make iq-seeds`, run QS1 of the verification runs) gives 28.0 dB at slow_cold and at least 42.2 dB at tt and 43.2 dB at fast_hot, within 0.7 dB of the model wherever either is under 45 dB. The crossings of the specification's ranges (run QX1) held every short row of the mode.
+
+The model's image rejection misses its row at slow_cold. The four pulse generators' delays differ by up to 2.5 ps from mismatch at slow_cold, where each switch is above turn-on for only 69 ps, so the two paths' windows differ by several percent. Three attempts did not reduce it (failure notes 9.6), and the row stands in `signoff/pending`.
+
+With the LO held, every AC-coupled gate rests at its bias, under turn-on, so no quad conducts. The held benches of this mode therefore drive the TIA inputs, and the running RF side stands in as its 2x2 admittance, which a replica of the RF side measures with its TIA inputs held and its LO running (`benches/iq_admittance.inc`). Because each Cc node visits I+, Q-, I-, Q+ in turn, the matrix turns with the ring, about 0.70 + j0.53 mS in complex form at tt.
+
+The conversion bench `iq_conversion` (`julquad/iq_conversion.py`) runs the three-phase transient of the whole mixer once a corner and gives each path's gain at 3 MHz, the gain ratio g, the phase error and the image rejection, the lower of 10 log((1 + 2g cos phi + g^2)/(1 - 2g cos phi + g^2)) and the reading of an equal tone below the LO. The image rejection over mismatch comes from the model of this mode, `iq_model` (`julquad/iq_model.py`), composed at each seed from two short decks of the whole `julquad_iq` instance: the short-circuit currents of both quads into clamped TIA inputs with the LO running, and the TIA pair with the running admittance at its inputs. Both decks place the mixer first, so every device draws the same mismatch as in the whole-mixer benches. `make iq-seeds` runs the whole-mixer three-phase at the same seeds.
+
+The planted fault of this mode is the ph180 generator fed from lo_q_p instead of lo_q_n (`tests/faults/quarter_wrong_input.patch`), which the LO crossing row must miss.
