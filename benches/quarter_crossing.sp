@@ -82,128 +82,33 @@ let turn_on_mv = 1000*gate_on
 echo "turn_on_mv = $&turn_on_mv"
 set turn_on = "$&gate_on"
 
+
 * ----------------------------------------------------------------------------
 * LO running
 * ----------------------------------------------------------------------------
 * The AC-coupled gates and their bias settle within settle periods. The run
 * goes a period and a half past the measured ones, for the last transitions.
+* The post script reads the gates on a fine grid, since a crossing read at
+* the simulator's own points can fall a step's slope short.
 let tstop = (settle + periods + 1.5)*period
 save v(xrf.ph0) v(xrf.ph90) v(xrf.ph180) v(xrf.ph270) i(v.xrf.vsense_lo) v(vlo)
 tran 1p $&tstop
-let von = $turn_on
-let t_first = settle*period + edge/2
-let t_last  = (settle + periods)*period + edge/2
+let ph0 = v(xrf.ph0)
+let ph90 = v(xrf.ph90)
+let ph180 = v(xrf.ph180)
+let ph270 = v(xrf.ph270)
+let lo_supply = i(v.xrf.vsense_lo)
+let bias = v(vlo)
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata quarter.dat ph0 ph90 ph180 ph270 lo_supply bias
 
-* Two adjacent gates are both as high as their lower one, (a + b - |a - b|)/2,
-* so the highest crossing is the peak of that over the measured periods.
-set phases = ( ph0 ph90 ph180 ph270 ph0 )
-let worst_crossing = -1e9
-let entry = 1
-while entry <= 4
-  let following = entry + 1
-  set phase = $phases[$&entry]
-  set next  = $phases[$&following]
-  let lower = (v(xrf.$phase) + v(xrf.$next) - abs(v(xrf.$phase) - v(xrf.$next)))/2
-  let pair_crossing = -1e9
-  meas tran pair_crossing max lower from=$&t_first to=$&t_last
-  if pair_crossing < -1e8
-    echo "FAIL: no crossing of $phase and $next measured"
-    quit 1
-  end
-  let pair_mv = 1000*pair_crossing
-  echo "crossing_{$phase}_{$next}_mv = $&pair_mv"
-  let worst_crossing = max(worst_crossing, pair_crossing)
-  let entry = entry + 1
-end
-let crossing_mv = 1000*worst_crossing
-let crossing_margin_mv = 1000*(von - worst_crossing)
-echo "crossing_mv = $&crossing_mv"
-echo "crossing_margin_mv = $&crossing_margin_mv"
-
-* No gate above turn-on. The step, 1 under turn-on and 0 above it, is built
-* from abs(), since a comparison makes no vector.
-let highest_01 = (v(xrf.ph0) + v(xrf.ph90) + abs(v(xrf.ph0) - v(xrf.ph90)))/2
-let highest_23 = (v(xrf.ph180) + v(xrf.ph270) + abs(v(xrf.ph180) - v(xrf.ph270)))/2
-let highest = (highest_01 + highest_23 + abs(highest_01 - highest_23))/2
-let dark = (von - highest + abs(von - highest))/(2*abs(von - highest) + 1e-12)
-let gap_fraction = -1
-meas tran gap_fraction avg dark from=$&t_first to=$&t_last
-if gap_fraction < 0
-  echo "FAIL: no gap measured"
-  quit 1
-end
-echo "gap_fraction = $&gap_fraction"
-
-* Highest gate voltage, against the kit's 1.5 V between any two terminals
-let gate_top = -1
-meas tran gate_top max highest from=$&t_first to=$&t_last
-echo "gate_top_v = $&gate_top"
-
-* Mean supply current of the four cells, and the gate bias
-let supply = -1
-let bias = -1
-meas tran supply avg i(v.xrf.vsense_lo) from=$&t_first to=$&t_last
-meas tran bias avg v(vlo) from=$&t_first to=$&t_last
-if (supply < 0) | (bias < 0)
-  echo "FAIL: no supply current or gate bias measured"
-  quit 1
-end
-let lo_current_ma = 1000*supply
-echo "lo_current_ma = $&lo_current_ma"
-echo "gate_bias_v = $&bias"
-
-* ----------------------------------------------------------------------------
-* Width and centre of each phase
-* ----------------------------------------------------------------------------
-* At turn-on, the centre counted from the lo_i_p rise of its period. A phase
-* with no whole pulse in its quarter leaves these figures out and says so,
-* and the crossing above is what judges it.
-let centre = vector(4)
-let found = 1
-let entry = 1
-while entry <= 4
-  set phase = $phases[$&entry]
-  let width_sum  = 0
-  let centre_sum = 0
-  let period_index = 0
-  while period_index < periods
-    let t_period = (settle + period_index)*period + edge/2
-    let t_search = t_period + ((entry - 1)/4 - 1/8)*period
-    let t_on  = -1
-    let t_off = -1
-    meas tran t_on  when v(xrf.$phase)=$&von rise=1 td=$&t_search
-    meas tran t_off when v(xrf.$phase)=$&von fall=1 td=$&t_on
-    if (t_on < t_search) | (t_off < t_on) | (t_on > t_search + period/2)
-      let found = 0
-    end
-    let width_sum  = width_sum + t_off - t_on
-    let centre_sum = centre_sum + (t_on + t_off)/2 - t_period
-    let period_index = period_index + 1
-  end
-  let width_ps  = 1e12*width_sum/periods
-  let centre[entry - 1] = centre_sum/periods
-  let centre_ps = 1e12*centre_sum/periods
-  if found = 1
-    echo "{$phase}_width_ps = $&width_ps"
-    echo "{$phase}_centre_ps = $&centre_ps"
-  end
-  let entry = entry + 1
-end
-if found = 1
-  let spacing_error = 0
-  let slot = 0
-  while slot < 4
-    let later = slot + 1 - 4*floor((slot + 1)/4)
-    let spacing = centre[later] - centre[slot]
-    let spacing = spacing - period*floor(spacing/period)
-    let spacing_error = max(spacing_error, abs(spacing - period/4))
-    let slot = slot + 1
-  end
-  let spacing_error_ps = 1e12*spacing_error
-  echo "spacing_error_ps = $&spacing_error_ps"
-else
-  echo "spacing: a phase has no whole pulse above turn-on in its quarter, widths not measured"
-end
+let start = settle*period + edge/2
+echo "quarter_period_s = $&period"
+echo "quarter_start_s = $&start"
+echo "quarter_periods = $&periods"
+echo "quarter_turn_on_v = $turn_on"
 .endc
 
 .end

@@ -641,14 +641,14 @@ transconductor, bias block and pulse generators from their schematics.
      - not run
    * - Adjacent LO phases crossing under switch turn-on (mV)
      - at least 50
-     - 140.1
-     - 272.0
-     - 76.2
+     - 136.7
+     - 269.8
+     - 64.8
    * - Time with no switch above turn-on
      - printed
      - 9.6%
-     - 33.6%
-     - 3.8%
+     - 33.4%
+     - 3.1%
    * - Supply current (mA)
      - at most 9
      - 8.36
@@ -687,7 +687,7 @@ transconductor, bias block and pulse generators from their schematics.
 
 The figures come from run E5, ``.ci/run`` on a clean clone of commit
 1d5d84a, except the whole mixer's seeds (run QS1, ``make iq-seeds``) and
-the time with no switch above turn-on (run QL1). Both are listed in the
+the time with no switch above turn-on (run QL2). Both are listed in the
 verification runs.
 
 With the LO held every gate rests at its bias, so no quad conducts, and the

@@ -254,7 +254,7 @@ quadrature mode (``iq_model``) on the configured view, at the corner given.
    L 0.13 um in the bias block. The gate then rides about 0.3 V under the
    turn-on voltage at every corner, and a pulse that does not reach vdd at
    slow_cold still turns its switches fully on. The drivers shrank to 0.8 of
-   the rail-to-rail sizing. The crossing margin is 76 to 272 mV, the LO takes
+   the rail-to-rail sizing. The crossing margin is 65 to 270 mV, the LO takes
    2.8 mA at tt, and each path converts with at least 22.3 dB at every
    corner.
 
@@ -299,3 +299,12 @@ quadrature mode (``iq_model``) on the configured view, at the corner given.
    only with the square root of device area, so halving it would take about
    four times the LO current, beyond the supply row. The row stays unmet at
    slow_cold in the pending list.
+
+9.7 Crossing read at the simulator's own points
+   The first LO bench took the highest crossing of two adjacent gates as the
+   peak of their lower envelope at the simulator's time points. A crossing
+   falls between points, where both gates move by about 20 mV/ps, so the
+   peak read low. At fast_hot the margin read 76.2 mV where the gates
+   interpolated on a 0.02 ps grid give 64.8 mV. The bench now writes the
+   gates, and ``julquad/quarter.py`` reads them on that grid, with tests of
+   known trapezoids.

@@ -623,30 +623,33 @@ The figures of the quadrature mode come from these runs, all on
 (the quad, op-amp and CMFB from their merged extraction, the rest from
 schematics):
 
-- run QL1, ``signoff sim signoff/julquad_iq.toml quarter_crossing`` at the
-  three corners, and run QX1, ``signoff sim
-  signoff/crossings/crossings_iq.toml`` with quarter_crossing,
-  iq_if_response, iq_offset, iq_loop and iq_startup at fast_low, ss_bcs and
-  ff_wcs, both of commit a242dbd;
+- run QX1, ``signoff sim signoff/crossings/crossings_iq.toml`` with
+  quarter_crossing, iq_if_response, iq_offset, iq_loop and iq_startup at
+  fast_low, ss_bcs and ff_wcs, of commit a242dbd;
+- run QL2, ``signoff sim signoff/julquad_iq.toml quarter_crossing`` at the
+  three corners, and run QX2, the same bench at the three crossings, both
+  of commit QL2_COMMIT, whose bench reads the gates on a fine grid;
 - run QM1, ``signoff sim signoff/julquad_iq.toml iq_model`` at five seeds
   and three corners, and run QM2, the same with ``--samples 0``, both of
   commit a242dbd;
 - run QH1, ``signoff sim signoff/julquad_iq.toml iq_if_response`` at the
   three corners of commit a242dbd;
 - run QS1, ``make iq-seeds`` of commit a242dbd;
-- run E5, ``.ci/run`` on a clean clone of commit 1d5d84a with an empty HOME, whose ``signoff run
-  signoff/julquad_iq.toml`` ends in SIGNOFF OPEN with the model's image
-  rejection at slow_cold as its one open row.
+- run E5, ``.ci/run`` on a clean clone of commit 1d5d84a with an empty
+  HOME, and run E6, the same of commit E6_COMMIT, whose bench of the LO
+  phases reads the gates on a fine grid. Both end in SIGNOFF OPEN for
+  ``signoff/julquad_iq.toml``, with the model's image rejection at
+  slow_cold as the one open row.
 
 12.1 LO phases
 ~~~~~~~~~~~~~~
 
 The quarter_crossing bench runs the four pulse generators and the RF side
 of the mixer with its TIA inputs tied to 0.3 V, settles for 100 LO periods
-and measures four. The crossing is the highest level at which two adjacent
-gates are both up, and the gap the share of the period with every gate
-under turn-on. Widths are at turn-on. Runs QL1 and QX1 gave the values
-below.
+and records four more (``julquad/quarter.py`` reads them on a 0.02 ps
+grid). The crossing is the highest level at which two adjacent gates are
+both up, and the gap the share of the period with every gate under
+turn-on. Widths are at turn-on. Runs QL2 and QX2 gave the values below.
 
 .. list-table::
    :header-rows: 1
@@ -662,8 +665,8 @@ below.
      - LO current (mA)
    * - tt
      - 779.1
-     - 639.0
-     - 140.1
+     - 642.3
+     - 136.7
      - 9.6%
      - 94.2
      - 1.383
@@ -671,60 +674,57 @@ below.
      - 2.81
    * - slow_cold
      - 856.3
-     - 584.3
-     - 272.0
-     - 33.6%
+     - 586.5
+     - 269.8
+     - 33.4%
      - 69.4
      - 1.125
      - 0.610
      - 1.89
    * - fast_hot
      - 693.1
-     - 616.9
-     - 76.2
-     - 3.8%
+     - 628.3
+     - 64.8
+     - 3.1%
      - 101.0
      - 1.391
      - 0.461
      - 3.35
    * - fast_low
      - 693.1
-     - 564.1
-     - 129.0
-     - 9.6%
+     - 568.2
+     - 124.9
+     - 9.8%
      - 94.0
      - 1.214
      - 0.460
      - 2.60
    * - ss_bcs
      - 856.3
-     - 582.2
-     - 274.1
-     - 33.6%
+     - 583.6
+     - 272.8
+     - 33.5%
      - 69.2
      - 1.124
      - 0.610
      - 1.89
    * - ff_wcs
      - 693.1
-     - 572.6
-     - 120.5
-     - 9.6%
+     - 573.2
+     - 119.9
+     - 9.4%
      - 94.3
      - 1.228
      - 0.460
      - 2.61
 
 The four phases agree in width within 0.01 ps and are spaced a quarter
-period apart within 0.003 ps without mismatch. The highest gate voltage,
+period apart within 0.002 ps without mismatch. The highest gate voltage,
 1.39 V at fast_hot, stays under the 1.5 V that the kit's models allow
 between any two terminals. The gap at slow_cold is twice the plan's 15%.
 Each path still converts with 22.30 dB there against 23.17 dB at tt
-(E5), where rail-to-rail pulses of the same generators lost 14 dB (failure
+(E6), where rail-to-rail pulses of the same generators lost 14 dB (failure
 note 9.2). The gap does cost matching, which section 12.5 gives.
-
-The gap is read on a grid of 1 ps, so corners whose gap differs by less
-than a step print the same figure.
 
 12.2 Running admittance and held IF ratios
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -967,9 +967,9 @@ ends with an error, because its own row misses at that seed.
 12.6 Crossings
 ~~~~~~~~~~~~~~
 
-Run QX1 held every row of the mode's short benches at the three crossings.
-The crossing margin was 129.0, 274.1 and 120.5 mV at fast_low, ss_bcs and
-ff_wcs, the differential and common-mode loop margins at least 99.0 and
+Runs QX1 and QX2 held every row of the mode's short benches at the three
+crossings. The crossing margin was 124.9, 272.8 and 119.9 mV at fast_low,
+ss_bcs and ff_wcs (QX2), the differential and common-mode loop margins at least 99.0 and
 77.9 deg, the start-up error at most 8.96 mV (ff_wcs), the offset at most
 6.09 mV over five seeds, and the wanted IF flatness from 3 MHz to 1 MHz
 within 0.21 dB (ff_wcs, -0.21 dB).

@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from julquad import quadrature, threephase
+from julquad import quadrature, quarter, threephase
 from julquad.records import (TONE, RecordError, dbm_into, phasor, read_figures, read_wrdata,
                              tone_window)
 
@@ -109,6 +109,26 @@ def iq_tone(folder):
     say("image_rejection_db", result.image_rejection_db)
 
 
+def quarter_crossing(folder):
+    result = quarter.read(folder)
+    for (phase, following), level in result.crossings.items():
+        say(f"crossing_{phase}_{following}_mv", 1e3 * level)
+    say("crossing_mv", 1e3 * result.worst_crossing)
+    say("crossing_margin_mv", 1e3 * result.margin)
+    say("gap_fraction", result.gap_fraction)
+    say("gate_top_v", result.gate_top)
+    say("lo_current_ma", 1e3 * result.supply)
+    say("gate_bias_v", result.bias)
+    if result.spacing_error is None:
+        print("spacing: a phase has not one whole pulse above turn-on a period, "
+              "so widths and spacing are not measured")
+        return
+    for phase in quarter.PHASES:
+        say(f"{phase}_width_ps", 1e12 * result.widths[phase])
+        say(f"{phase}_centre_ps", 1e12 * result.centres[phase])
+    say("spacing_error_ps", 1e12 * result.spacing_error)
+
+
 # ----------------------------------------------------------------------------
 # Two tones
 # ----------------------------------------------------------------------------
@@ -178,7 +198,7 @@ def two_tone(folder):
 # ----------------------------------------------------------------------------
 
 FIGURES = {"conversion": conversion, "supply": supply, "tone": tone, "leakage": leakage,
-           "two_tone": two_tone, "iq_tone": iq_tone}
+           "two_tone": two_tone, "iq_tone": iq_tone, "quarter_crossing": quarter_crossing}
 
 
 def main(argv=None):

@@ -21,7 +21,7 @@ T {balanced 7.5u, fanout 2
 into the output stage} 400 -240 0 0 0.2 0.2 {}
 T {balanced 14u output: each pulse
 ends before the next rises,
-75 mV under turn-on at fast_hot} 600 -260 0 0 0.2 0.2 {}
+65 mV under turn-on at fast_hot} 600 -260 0 0 0.2 0.2 {}
 T {1 pF, six times the two switch
 gates and their route, passes
 about 0.85 of the swing} 860 -200 0 0 0.2 0.2 {}

@@ -158,7 +158,7 @@ The rows of this mode are the project's own, in `signoff/julquad_iq.toml` of kin
 | Image rejection, worst of 5 seeds (dB) | at least 30 | 42.4 | 28.4, missed | 43.5 | iq_model |
 | 2.403 GHz tone to +3 MHz, lower path (dB) | at least 18 | 23.17 | not run | not run | iq_tone |
 | Same tone at -3 MHz under +3 MHz (dB) | at least 30 | 93.8 | not run | not run | iq_tone |
-| LO phases crossing under switch turn-on (mV) | at least 50 | 140.1 | 272.0 | 76.2 | quarter_crossing |
+| LO phases crossing under switch turn-on (mV) | at least 50 | 136.7 | 269.8 | 64.8 | quarter_crossing |
 | Supply current (mA) | at most 9 | 8.36 | not run | not run | iq_current |
 | TIA loop phase margin, both TIAs (deg) | at least 55 | 103.9 | 90.2 | 100.7 | iq_loop |
 | CMFB loop phase margin, both TIAs (deg) | at least 50 | 81.8 | 88.3 | 76.5 | iq_loop |
