@@ -685,8 +685,8 @@ transconductor, bias block and pulse generators from their schematics.
      - -84.8
      - -85.3
 
-The figures come from run E5, ``.ci/run`` on a clean clone of commit
-1d5d84a, except the whole mixer's seeds (run QS1, ``make iq-seeds``) and
+The figures come from run E6, ``.ci/run`` on a clean clone of commit
+babbe1e, except the whole mixer's seeds (run QS1, ``make iq-seeds``) and
 the time with no switch above turn-on (run QL2). Both are listed in the
 verification runs.
 

@@ -30,9 +30,10 @@ The figures below come from these runs, all on 2026-12-25:
 - run E4, ``.ci/run`` on a clean clone of commit b3031f6, after the record
   readers were merged. It ended in SIGNOFF PASS with every figure of E3,
   in 23.1 minutes;
-- run E5, ``.ci/run`` on a clean clone of commit 1d5d84a with an empty
-  HOME, with both modes. The mixer's figures are those of E3, again with
-  SIGNOFF PASS, and section 12 gives the quadrature mode's;
+- runs E5 and E6, ``.ci/run`` on clean clones of commits 1d5d84a and
+  babbe1e with an empty HOME, with both modes. The mixer's figures are
+  those of E3, again with SIGNOFF PASS, and section 12 gives the quadrature
+  mode's;
 - run M1, ``signoff sim signoff/julquad.toml model`` of commit 42f3d5b,
   the model bench on the extracted view at the three corners;
 - run MS1, ``signoff sim signoff/julquad.toml model --schematic`` of the
@@ -628,7 +629,7 @@ schematics):
   fast_low, ss_bcs and ff_wcs, of commit a242dbd;
 - run QL2, ``signoff sim signoff/julquad_iq.toml quarter_crossing`` at the
   three corners, and run QX2, the same bench at the three crossings, both
-  of commit QL2_COMMIT, whose bench reads the gates on a fine grid;
+  of commit babbe1e, whose bench reads the gates on a fine grid;
 - run QM1, ``signoff sim signoff/julquad_iq.toml iq_model`` at five seeds
   and three corners, and run QM2, the same with ``--samples 0``, both of
   commit a242dbd;
@@ -636,7 +637,7 @@ schematics):
   three corners of commit a242dbd;
 - run QS1, ``make iq-seeds`` of commit a242dbd;
 - run E5, ``.ci/run`` on a clean clone of commit 1d5d84a with an empty
-  HOME, and run E6, the same of commit E6_COMMIT, whose bench of the LO
+  HOME, and run E6, the same of commit babbe1e, whose bench of the LO
   phases reads the gates on a fine grid. Both end in SIGNOFF OPEN for
   ``signoff/julquad_iq.toml``, with the model's image rejection at
   slow_cold as the one open row.
@@ -785,8 +786,8 @@ other way for the image.
 
 The conversion bench runs the replica for the running admittance first,
 then the three-phase transient of the whole mixer with the RF phase stepped
-twice by +120 deg, and the held IF ratios after it. Run E5 gave the values
-below.
+twice by +120 deg, and the held IF ratios after it. Runs E5 and E6 gave
+the values below, the same in both.
 
 .. list-table::
    :header-rows: 1
@@ -830,7 +831,7 @@ below.
 
 The three-phase record gives theta_Q - theta_I = -90 deg within the phase
 error shown, as the convention of the routine asks of a correct mixer. The
-direct tone at tt (iq_tone, E5) converts 2.403 GHz to 3 MHz with 23.169 dB
+direct tone at tt (iq_tone, E6) converts 2.403 GHz to 3 MHz with 23.169 dB
 on the I path and 23.169 dB on the Q path, 0.003 and 0.001 dB under the
 three-phase gain times the held ratio, and its component at -3 MHz of
 I + jQ lies 93.8 dB under the one at +3 MHz. The tone lands at +3 MHz, so
@@ -838,7 +839,7 @@ the sign of the mode is as section 8 of the datasheet states, and the held
 ratio through the 2x2 admittance carries the three-phase figure to 3 MHz
 within the 0.5 dB that the review asked.
 
-The mode takes 8.36 mA at tt (iq_current, E5), of which 2.81 mA is the
+The mode takes 8.36 mA at tt (iq_current, E6), of which 2.81 mA is the
 four pulse generators, against the 9 mA row and the 8.6 mA budget. The
 first cut of the pulse generators took 2.56 mA of 8.01 mA, measured before
 anything else of the mode was sized. The loop margins are 90.2 deg or more
@@ -988,12 +989,13 @@ so it does not see this, and the current bench prints it.
 12.8 Run time
 ~~~~~~~~~~~~~
 
-Run E5 took 29.8 minutes (1786 s) of wall time on 8 cores, with the
-Python environment, the layouts and their extraction included. The two
-mixers' configurations run side by side with the four blocks': julquad's
-spec check took 1501 s and its faults check 230 s, julquad_iq's spec check
-1607 s and its fault 47 s. The largest shares, as the summed wall time of
-each bench's runs while both configurations share the cores, are these:
+Run E6 took 30.2 minutes (1813 s) of wall time on 8 cores, with the
+Python environment, the layouts and their extraction included, and run E5
+29.8 minutes. The two mixers' configurations run side by side with the four
+blocks': julquad's spec check took 1519 s and its faults check 240 s,
+julquad_iq's spec check 1635 s and its fault 53 s. The largest shares in
+E6, as the summed wall time of each bench's runs while both configurations
+share the cores, are these:
 
 .. list-table::
    :header-rows: 1
@@ -1004,39 +1006,38 @@ each bench's runs while both configurations share the cores, are these:
      - Longest run (s)
    * - julquad supply
      - 15
-     - 7869
-     - 600
+     - 7911
+     - 603
    * - iq_model
      - 15
-     - 3769
-     - 287
+     - 4117
+     - 315
    * - iq_conversion
      - 3
-     - 3115
-     - 1125
+     - 3019
+     - 1104
    * - julquad conversion
      - 3
-     - 1607
-     - 592
+     - 1739
+     - 644
    * - iq_loop
      - 3
-     - 1586
-     - 592
-   * - julquad model
-     - 3
-     - 948
-     - 336
+     - 1496
+     - 546
    * - iq_tone
      - 1
-     - 901
-     - 901
+     - 859
+     - 859
+   * - julquad model
+     - 3
+     - 857
+     - 293
 
 The run sits at the 30 minute aim. Two changes would bring it under with
 room. The loop bench of the mode simulates its admittance replica beside
 the whole held mixer, three transients of about three minutes each, where
 the conversion bench runs the same replica in a deck of its own in 120 s
 at tt, and taking the matrix the same way would save most of iq_loop's
-1586 s. The model's RF-side deck waits 60 ns for the AC-coupled
-gates and the transconductor to settle before its RF steps, most of each
-run, and a gate bias that starts the gates at their running level would
-shorten it.
+1496 s. The model's RF-side deck waits 60 ns for the AC-coupled gates and
+the transconductor to settle before its RF steps, most of each run, and a
+gate bias that starts the gates at their running level would shorten it.

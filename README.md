@@ -41,7 +41,7 @@ The datasheet, `doc/datasheet.rst`, gives every row of the specification on the 
 
 The input noise misses its stretch limit at fast_hot, where the LO overlap lowers the running quad's resistance and raises the op-amp's noise gain. A stretch row gates nothing, so the sign-off passes, and the miss stands in `signoff/pending`, which CI prints, with the three attempts of the design failure notes (section 8). The whole-mixer two-tone of `make two-tone` (run T1 of the verification runs) gives a worst intercept of -4.11 dBm at fast_hot, within 1.35 dB of the model at tt and fast_hot and 2.16 dB above it at slow_cold, where the model's in-phase sum of the RF side's and the TIA's terms is the lower bound (`doc/verification.rst`, section 11).
 
-Run E5, `.ci/run` on a clean clone of commit 1d5d84a with both modes, repeated every figure of this table and again ended in SIGNOFF PASS for `julquad`.
+Runs E5 and E6, `.ci/run` on clean clones of commits 1d5d84a and babbe1e with both modes, repeated every figure of this table and again ended in SIGNOFF PASS for `julquad`. Run E6 took 30.2 minutes on 8 cores (`doc/verification.rst`, section 12.8).
 
 The documents under `doc/` hold the datasheet, the design review's findings, the design failures met and the verification runs.
 
@@ -148,7 +148,7 @@ The ports are those of `julquad` with two LO pairs and two IF pairs.
 | ibias | in | about 0.57 V | 20 uA from a source at vdd |
 | vdd, vss | supply | 1.08 to 1.32 V | |
 
-The rows of this mode are the project's own, in `signoff/julquad_iq.toml` of kind models. The table gives each at the three corners from run E5, `.ci/run` on a clean clone of commit 1d5d84a with an empty HOME, whose sign-off of this mode ends in SIGNOFF OPEN with one row open. The configured view simulates the quad, op-amp and CMFB from their merged extraction and the transconductor, bias block and pulse generators from their schematics, which signoff labels as the schematic.
+The rows of this mode are the project's own, in `signoff/julquad_iq.toml` of kind models. The table gives each at the three corners from run E6, `.ci/run` on a clean clone of commit babbe1e with an empty HOME, whose sign-off of this mode ends in SIGNOFF OPEN with one row open. The configured view simulates the quad, op-amp and CMFB from their merged extraction and the transconductor, bias block and pulse generators from their schematics, which signoff labels as the schematic.
 
 | Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|
@@ -167,7 +167,7 @@ The rows of this mode are the project's own, in `signoff/julquad_iq.toml` of kin
 | Differential IF offset, worst seed (mV) | at most 25 | 5.38 | 5.74 | 4.99 | iq_offset |
 | LO leakage at the RF pins (dBm), stretch | at most -60 | -84.2 | -84.8 | -85.3 | iq_leakage |
 
-The LO takes 2.81 mA of the 8.36 mA at tt. The whole-mixer three-phase at the same five seeds (`make iq-seeds`, run QS1 of the verification runs) gives 28.0 dB at slow_cold and at least 42.2 dB at tt and 43.2 dB at fast_hot, within 0.7 dB of the model wherever either is under 45 dB. The crossings of the specification's ranges (run QX1) held every short row of the mode.
+The LO takes 2.81 mA of the 8.36 mA at tt. The whole-mixer three-phase at the same five seeds (`make iq-seeds`, run QS1 of the verification runs) gives 28.0 dB at slow_cold and at least 42.2 dB at tt and 43.2 dB at fast_hot, within 0.7 dB of the model wherever either is under 45 dB. The crossings of the specification's ranges (runs QX1 and QX2) held every short row of the mode.
 
 The model's image rejection misses its row at slow_cold. The four pulse generators' delays differ by up to 2.5 ps from mismatch at slow_cold, where each switch is above turn-on for only 69 ps, so the two paths' windows differ by several percent. Three attempts did not reduce it (failure notes 9.6), and the row stands in `signoff/pending`.
 
