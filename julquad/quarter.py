@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from julquad.records import RecordError, read_figures, read_wrdata
+from julquad.records import RecordError, mean, read_figures, read_wrdata
 
 PHASES = ("ph0", "ph90", "ph180", "ph270")
 SETTINGS = ["quarter_period_s", "quarter_start_s", "quarter_periods", "quarter_turn_on_v"]
@@ -76,21 +76,22 @@ def measure(time, gates, supply, bias, start, period, periods, turn_on):
     if time[0] > start or time[-1] < stop + period:
         raise RecordError(f"record spans {time[0]:g} to {time[-1]:g} s, the window "
                           f"{start:g} to {stop:g} s and a period after it lie outside it")
-    grid = np.arange(start, stop, GRID_S)
+    # The grid runs a period past the window, since pulses that start late
+    # in it end after it. Crossings and gap take the window alone.
+    grid = np.arange(start, stop + period, GRID_S)
+    inside = grid < stop
     waves = {phase: np.interp(grid, time, gates[phase]) for phase in PHASES}
-
     crossings = {}
     for index, phase in enumerate(PHASES):
         following = PHASES[(index + 1) % 4]
-        crossings[phase, following] = float(np.max(np.minimum(waves[phase], waves[following])))
-    highest = np.max(np.array([waves[phase] for phase in PHASES]), axis=0)
+        crossings[phase, following] = float(
+            np.max(np.minimum(waves[phase], waves[following])[inside]))
+    highest = np.max(np.array([waves[phase][inside] for phase in PHASES]), axis=0)
 
-    # Pulses that start late in the window end after it.
-    late = np.arange(start, stop + period, GRID_S)
     widths, centres = {}, {}
     for phase in PHASES:
-        widths[phase], centres[phase] = pulse_timing(
-            late, np.interp(late, time, gates[phase]), turn_on, start, period, periods)
+        widths[phase], centres[phase] = pulse_timing(grid, waves[phase], turn_on, start,
+                                                     period, periods)
     spacing_error = None
     if all(centre is not None for centre in centres.values()):
         spacing_error = 0.0
@@ -98,14 +99,9 @@ def measure(time, gates, supply, bias, start, period, periods, turn_on):
             spacing = (centres[PHASES[(index + 1) % 4]] - centres[phase]) % period
             spacing_error = max(spacing_error, abs(spacing - period / 4))
 
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise RecordError("the window holds too few samples")
-    span = time[inside][-1] - time[inside][0]
     return Quarter(turn_on, crossings, float(np.mean(highest < turn_on)), float(np.max(highest)),
-                   widths, centres, spacing_error,
-                   float(np.trapezoid(supply[inside], time[inside]) / span),
-                   float(np.trapezoid(bias[inside], time[inside]) / span))
+                   widths, centres, spacing_error, float(mean(time, supply, start, stop)),
+                   float(mean(time, bias, start, stop)))
 
 
 def read(folder):
