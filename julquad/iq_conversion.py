@@ -44,6 +44,8 @@ def run(corner):
     say("pin_to_source", 1e3 * result.in_phase.pin_amplitude / settings["rf_source_mv"])
     say("offset_i_running_mv", 1e3 * result.in_phase.offset)
     say("offset_q_running_mv", 1e3 * result.quadrature.offset)
+    say("offset_running_mv", 1e3 * max(abs(result.in_phase.offset),
+                                        abs(result.quadrature.offset)))
     say("dc_gain_i_db", result.paths.gain_in_phase_db)
     say("dc_gain_q_db", result.paths.gain_quadrature_db)
     say("ratio_i_db", admittance.db(ratios["wanted"][0]))

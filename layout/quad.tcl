@@ -45,10 +45,14 @@ proc pin {name layer x1 y1 x2 y2} {
 # ----------------------------------------------------------------------------
 # One row: device, source-drain buses, gate bars
 # ----------------------------------------------------------------------------
-# lo_p gates are picked up at the top of the row and lo_n gates at the
-# bottom, so both phases see the same gate wiring, mirrored.
+# Each gate bar runs beside the input bus at its edge of the row (in_p at
+# the top, in_n at the bottom). Row B takes lo_p at the top and lo_n at the
+# bottom, and row T the other way about, so each LO line lies beside in_p
+# in one row and beside in_n in the other. A bar beside one input only
+# couples the LO into the Cc nodes differentially, and the quad mixes it
+# to an offset at the IF.
 
-proc row {name y0 shift} {
+proc row {name y0 shift flip} {
     global finger_w finger_l fingers pitch strip_x pad_x row_width
     global strip_nets bus_y
 
@@ -69,28 +73,42 @@ proc row {name y0 shift} {
         set x [expr {$pad_x + $j * $pitch}]
         rect m1 $x [expr {$y0 + 2.51}] [expr {$x + 0.26}] [expr {$y0 + 2.89}]
         rect m1 $x [expr {$y0 - 0.15}] [expr {$x + 0.26}] [expr {$y0 + 0.23}]
-        if {$j % 2 == 0} {
+        if {($j + $flip) % 2 == 0} {
             rect via1 [expr {$x + 0.03}] [expr {$y0 + 2.62}] [expr {$x + 0.23}] [expr {$y0 + 2.82}]
         } else {
             rect via1 [expr {$x + 0.03}] [expr {$y0 - 0.08}] [expr {$x + 0.23}] [expr {$y0 + 0.12}]
         }
     }
+
+    # lo_p bars reach the strap at the left edge, lo_n bars the one at the
+    # right edge
     set last_even [expr {$pad_x + ($fingers - 2) * $pitch + 0.32}]
     set first_odd [expr {$pad_x + $pitch - 0.06}]
-    rect m2 -1.4 [expr {$y0 + 2.58}] $last_even [expr {$y0 + 2.96}]
-    rect m2 $first_odd [expr {$y0 - 0.22}] [expr {$row_width + 1.4}] [expr {$y0 + 0.16}]
+    set lo_p_bar [list -1.4 $last_even]
+    set lo_n_bar [list $first_odd [expr {$row_width + 1.4}]]
+    if {$flip} {
+        set top_bar $lo_n_bar
+        set bottom_bar $lo_p_bar
+    } else {
+        set top_bar $lo_p_bar
+        set bottom_bar $lo_n_bar
+    }
+    rect m2 [lindex $top_bar 0] [expr {$y0 + 2.58}] [lindex $top_bar 1] [expr {$y0 + 2.96}]
+    rect m2 [lindex $bottom_bar 0] [expr {$y0 - 0.22}] [lindex $bottom_bar 1] [expr {$y0 + 0.16}]
 }
 
-row row_b 0 2
-row row_t $row_pitch 0
+row row_b 0 2 0
+row row_t $row_pitch 0 1
 
 # ----------------------------------------------------------------------------
 # LO straps
 # ----------------------------------------------------------------------------
 
+# lo_p joins the two middle bars, lo_n the bottom bar of row B and the top
+# bar of row T.
 set top [expr {$row_pitch + 2.96}]
-rect m2 -1.4 2.58 -0.9 $top
-rect m2 [expr {$row_width + 0.9}] -0.22 [expr {$row_width + 1.4}] [expr {$row_pitch + 0.16}]
+rect m2 -1.4 2.58 -0.9 [expr {$row_pitch + 0.16}]
+rect m2 [expr {$row_width + 0.9}] -0.22 [expr {$row_width + 1.4}] $top
 
 # ----------------------------------------------------------------------------
 # Source-drain straps, one per net at each end

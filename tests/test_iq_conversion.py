@@ -74,6 +74,17 @@ def test_gain_ratio_and_phase_error_set_the_image_rejection(corner, monkeypatch,
     assert figures["gain_db"] == pytest.approx(figures["gain_q_db"])
 
 
+@pytest.mark.parametrize("offsets, worst_mv", [((0.012, -0.007), 12.0), ((0.004, -0.009), 9.0)])
+def test_running_offset_is_the_larger_path(corner, monkeypatch, capsys, offsets, worst_mv):
+    record = iq_record(15.0, 15.0, 0.8, 0.0, offsets=offsets)
+    monkeypatch.setattr(iq_conversion, "simulate", stand_in(record, RING))
+    assert iq_conversion.main() == 0
+    figures = printed(capsys)
+    assert figures["offset_i_running_mv"] == pytest.approx(1e3 * offsets[0], abs=0.1)
+    assert figures["offset_q_running_mv"] == pytest.approx(1e3 * offsets[1], abs=0.1)
+    assert figures["offset_running_mv"] == pytest.approx(worst_mv, abs=0.1)
+
+
 def test_missing_admittance_entry_fails(corner, monkeypatch, capsys):
     monkeypatch.setattr(iq_conversion, "simulate",
                         stand_in(iq_record(15.0, 15.0, 0.8, 0.0), RING, replica_skip=("y_qq_ms",)))

@@ -22,7 +22,8 @@ PIN = 0.02
 REJECTION_DB = 24.6145
 
 
-def iq_record(gain_i, gain_q, theta_i, phase_error_deg, order=1, stop=60e-9, seed=5):
+def iq_record(gain_i, gain_q, theta_i, phase_error_deg, order=1, stop=60e-9, seed=5,
+              offsets=(0.012, -0.007)):
     """Three steps on both outputs of a mixer whose Q lags I by 90 deg plus phi."""
     generator = np.random.default_rng(seed)
     time = np.cumsum(generator.uniform(2e-12, 6e-12, size=int(stop / 4e-12) + 200))
@@ -31,8 +32,8 @@ def iq_record(gain_i, gain_q, theta_i, phase_error_deg, order=1, stop=60e-9, see
     rf_phase = order * threephase.STEP * step
     theta_q = theta_i - math.pi / 2 + math.radians(phase_error_deg)
     ripple = 0.05 * np.cos(2 * np.pi * 2 * F_LO * time + 0.3)
-    if_i = gain_i * PIN * np.cos(theta_i + rf_phase) + 0.012 + ripple
-    if_q = gain_q * PIN * np.cos(theta_q + rf_phase) - 0.007 - ripple
+    if_i = gain_i * PIN * np.cos(theta_i + rf_phase) + offsets[0] + ripple
+    if_q = gain_q * PIN * np.cos(theta_q + rf_phase) + offsets[1] - ripple
     rf_diff = PIN * np.cos(2 * np.pi * F_LO * time + 1.1 + rf_phase)
     return time, if_i, if_q, rf_diff
 
