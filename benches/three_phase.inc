@@ -10,10 +10,12 @@
 .param flo      = 2.4e9
 .param rfamp    = 20m
 * The first window settles from the operating point as the later ones do
-* from their steps, so the first step needs little lead time.
+* from their steps, so the first step needs little lead time. Each window
+* starts well before its step has settled (tau about 25 ns), and the bench
+* takes the step's final level from a settling fit over the window.
 .param tinit    = 30n
-.param tstep    = 170n
-.param tsettle  = 145n
+.param tstep    = 60n
+.param tsettle  = 40n
 .param periods  = 48
 .param order    = 1
 .param tramp    = 50p

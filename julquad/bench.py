@@ -48,7 +48,8 @@ def three_phase_record(folder):
         step_starts=[settings[f"three_phase_step{index}_s"] for index in range(3)],
         settle=settings["three_phase_settle_s"],
         periods=int(periods),
-        order=int(settings["three_phase_order"]))
+        order=int(settings["three_phase_order"]),
+        settling=True)
     return result, settings
 
 
@@ -59,6 +60,8 @@ def three_phase_gain(folder):
     say("pin_amplitude_mv", 1e3 * result.pin_amplitude)
     say("pin_to_source", 1e3 * result.pin_amplitude / settings["rf_source_mv"])
     say("pin_leak_mv", 1e3 * result.pin_leak)
+    say("settling_tau_ns", 1e9 * result.tau)
+    say("settling_correction_db", 20.0 * math.log10(result.amplitude / result.span_amplitude))
     say("dc_gain_db", result.gain_db)
     return result.gain_db + settings["if_ratio_db"]
 

@@ -16,11 +16,15 @@ F_LO = 2.4e9
 GAIN_IF = 3e6
 
 
-def run(corner):
+def running_admittance(corner):
+    """The replica's matrix in mS as printed, and in S as the held network's parameters."""
     replica = simulate("replica", corner, body=BODIES / "replica.inc", top="julquad_iq.spice")
     entries = read_figures(replica / "run.log", admittance.ENTRIES)
-    network = {name[:-3]: 1e-3 * value for name, value in entries.items()}
+    return entries, {name[:-3]: 1e-3 * value for name, value in entries.items()}
 
+
+def run(corner):
+    entries, network = running_admittance(corner)
     folder = simulate("conversion", corner, {"flo": F_LO, "fratio": GAIN_IF, **network},
                       body=BODIES / "conversion.inc", top=False)
     result, settings = quadrature.three_phase_record(folder)

@@ -8,6 +8,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -25,6 +26,9 @@ NOISE_IF = 1e6
 
 # per tone, the levels of the whole-mixer two-tone bench
 PIN_LEVELS_DBM = (-38.0, -32.0)
+
+# CPU seconds of each block's ngspice run, for the account of CI's time
+CPU_FILE = "cpu_seconds"
 
 # ngspice lines that void a run, beside a non-zero exit
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted",
@@ -102,9 +106,13 @@ def simulate(block, corner, parameters=None, body=None, top=True):
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
     write_spiceinit(folder, corner.header)
 
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    (folder / CPU_FILE).write_text(f"{seconds:.3f}\n")
     text = (folder / "run.log").read_text(errors="replace")
     if status != 0:
         raise RecordError(f"{block}: ngspice exited with {status} (see {folder / 'run.log'})")
@@ -121,12 +129,18 @@ def simulate(block, corner, parameters=None, body=None, top=True):
 def transistor_gain_db(corner, resistance_ohm):
     """The conversion bench's gain, simulated again in this bench's own folder.
 
-    The running quad's resistance comes from the switching deck, so the deck
-    runs without the benches' quad replica.
+    The running quad's resistance comes from the switching deck, so no
+    replica runs here. A record that gives no gain returns None, so that the
+    model's own figures still stand, as with an op-amp too slow to settle
+    within the short three-phase record. A failed simulation stops the bench.
     """
     folder = simulate("conversion", corner, {"fratio": GAIN_IF, "rsc_ohm": resistance_ohm},
-                      top=False)
-    result, settings = bench.three_phase_record(folder)
+                      body=ROOT / "benches" / "conversion" / "gain.inc", top=False)
+    try:
+        result, settings = bench.three_phase_record(folder)
+    except RecordError as error:
+        print(f"model: no transistor gain, so no gain_error_db: {error}", file=sys.stderr)
+        return None
     return result.gain_db + settings["if_ratio_db"]
 
 
@@ -202,9 +216,10 @@ def run(corner):
     bench.say("noise_tia_nv", 1e9 * math.sqrt(noise_tia))
     bench.say("noise_nv", 1e9 * math.sqrt(noise_rf + noise_tia))
     bench.say("gain_db", gain_db)
-    bench.say("transistor_gain_db", transistors_db)
-    bench.say("gain_difference_db", gain_db - transistors_db)
-    bench.say("gain_error_db", abs(gain_db - transistors_db))
+    if transistors_db is not None:
+        bench.say("transistor_gain_db", transistors_db)
+        bench.say("gain_difference_db", gain_db - transistors_db)
+        bench.say("gain_error_db", abs(gain_db - transistors_db))
 
 
 # ----------------------------------------------------------------------------

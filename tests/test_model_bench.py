@@ -2,6 +2,7 @@
 # test_model_bench.py  block runs of the model bench
 # ============================================================================
 
+import math
 import subprocess
 
 import pytest
@@ -113,3 +114,43 @@ def test_garbled_block_record_fails_the_bench(corner, monkeypatch, capsys):
     monkeypatch.setattr(model_bench, "simulate", simulate)
     assert model_bench.main([]) == 1
     assert "no line for" in capsys.readouterr().err
+
+
+def test_run_records_its_cpu_seconds(corner, monkeypatch):
+    fake_ngspice(monkeypatch, "all fine\n")
+    folder = model_bench.simulate("switching", corner)
+    assert float((folder / model_bench.CPU_FILE).read_text()) >= 0
+
+
+# ----------------------------------------------------------------------------
+# Transistor gain
+# ----------------------------------------------------------------------------
+
+def three_phase_ngspice(monkeypatch, tau, status=0):
+    """ngspice that leaves a settling three-phase record and its log."""
+    from tests.test_threephase import settling_record, write_run
+
+    def run(command, cwd, stdout, stderr):
+        time, if_diff, rf_diff = settling_record(0.30, 1.0, 0.0, 0.0215, tau)
+        write_run(cwd, time, if_diff, rf_diff, ratio_db=-0.6)
+        stdout.write((cwd / "run.log").read_text())
+        return subprocess.CompletedProcess(command, status)
+    monkeypatch.setattr(model_bench.subprocess, "run", run)
+
+
+def test_transistor_gain_from_the_short_record(corner, monkeypatch):
+    three_phase_ngspice(monkeypatch, 6e-9)
+    gain = model_bench.transistor_gain_db(corner, 568.0)
+    assert gain == pytest.approx(20 * math.log10(0.30 / 0.0215) - 0.6, abs=0.02)
+
+
+def test_unsettled_record_gives_no_transistor_gain(corner, monkeypatch, capsys):
+    three_phase_ngspice(monkeypatch, 200e-9)
+    assert model_bench.transistor_gain_db(corner, 568.0) is None
+    assert "no gain_error_db" in capsys.readouterr().err
+
+
+def test_failed_transistor_run_stops_the_bench(corner, monkeypatch):
+    three_phase_ngspice(monkeypatch, 6e-9, status=1)
+    with pytest.raises(RecordError, match="exited with 1"):
+        model_bench.transistor_gain_db(corner, 568.0)

@@ -98,6 +98,56 @@ def test_fit_refuses_window_into_next_step():
         threephase.fit(time, if_diff, rf_diff, F_LO, STARTS, 15e-9, PERIODS)
 
 
+def settling_record(amplitude, theta, offset, pin, tau, order=1, stop=60e-9, seed=5):
+    """As step_record, with each IF level reached through one time constant tau."""
+    time, _, rf_diff = step_record(amplitude, theta, offset, pin, order, stop, seed)
+    targets = [amplitude * math.cos(theta + order * threephase.STEP * k) + offset
+               for k in range(3)]
+    level = np.empty_like(time)
+    start_level = offset + 0.2
+    for k, start in enumerate(STARTS):
+        following = STARTS[k + 1] if k < 2 else np.inf
+        inside = (time >= start) & (time < following)
+        level[inside] = targets[k] + (start_level - targets[k]) * np.exp(-(time[inside] - start) / tau)
+        if k < 2:
+            start_level = targets[k] + (start_level - targets[k]) * math.exp(-(following - start) / tau)
+    ripple = 0.05 * np.cos(2 * np.pi * 2 * F_LO * time + 0.3)
+    return time, level + ripple, rf_diff
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settling_fit_finds_levels_before_they_settle(order):
+    time, if_diff, rf_diff = settling_record(0.30, 2.0, 0.015, 0.02, 6e-9, order)
+    result = threephase.fit(time, if_diff, rf_diff, F_LO, STARTS, SETTLE, PERIODS, order,
+                            settling=True)
+    assert result.gain_db == pytest.approx(20 * math.log10(15.0), abs=0.01)
+    assert result.offset == pytest.approx(0.015, abs=1e-4)
+    assert result.tau == pytest.approx(6e-9, rel=0.02)
+    # the span means alone read the gain low
+    assert 20 * math.log10(result.amplitude / result.span_amplitude) > 0.5
+
+
+def test_settling_fit_of_a_settled_record_gives_the_means():
+    time, if_diff, rf_diff = step_record(0.30, 2.0, 0.015, 0.02)
+    result = threephase.fit(time, if_diff, rf_diff, F_LO, STARTS, SETTLE, PERIODS, settling=True)
+    assert result.amplitude == pytest.approx(0.30, rel=1e-3)
+    assert result.amplitude == pytest.approx(result.span_amplitude, rel=1e-3)
+
+
+def test_settling_slower_than_the_span_fails():
+    time, if_diff, rf_diff = settling_record(0.30, 2.0, 0.015, 0.02, 100e-9)
+    with pytest.raises(RecordError, match="slower"):
+        threephase.fit(time, if_diff, rf_diff, F_LO, STARTS, SETTLE, PERIODS, settling=True)
+
+
+def test_ringing_steps_fail_the_settling_fit():
+    time, if_diff, rf_diff = settling_record(0.30, 2.0, 0.015, 0.02, 6e-9)
+    since = time - np.array(STARTS)[np.searchsorted(STARTS, time, side="right") - 1]
+    if_diff = if_diff + 0.1 * np.exp(-since / 6e-9) * np.cos(2 * np.pi * since / 4e-9)
+    with pytest.raises(RecordError, match="one exponential"):
+        threephase.fit(time, if_diff, rf_diff, F_LO, STARTS, SETTLE, PERIODS, settling=True)
+
+
 def test_phasor_refuses_part_period():
     time, _, rf_diff = step_record(0.3, 0.0, 0.0, 0.02)
     with pytest.raises(RecordError):
@@ -133,6 +183,16 @@ def test_conversion_adds_if_ratio(tmp_path, capsys):
     printed = figures(capsys.readouterr().out)
     assert printed["gain_db"] == pytest.approx(20 * math.log10(0.30 / 0.0215) - 0.4, abs=0.02)
     assert printed["pin_to_source"] == pytest.approx(0.86, rel=2e-3)
+
+
+def test_conversion_takes_the_settled_gain(tmp_path, capsys):
+    time, if_diff, rf_diff = settling_record(0.30, 1.0, 0.0, 0.0215, 6e-9)
+    write_run(tmp_path, time, if_diff, rf_diff, ratio_db=-0.4)
+    assert bench.main(["conversion", "--folder", str(tmp_path)]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["gain_db"] == pytest.approx(20 * math.log10(0.30 / 0.0215) - 0.4, abs=0.02)
+    assert printed["settling_tau_ns"] == pytest.approx(6.0, rel=0.02)
+    assert printed["settling_correction_db"] > 0.5
 
 
 def test_supply_rejection_is_gain_over_ripple(tmp_path, capsys):

@@ -1,26 +1,38 @@
-julquad_iq loop-gain bench
 * ============================================================================
-* iq_loop.sp  loop gain of both TIAs, differential and common mode
+* loop.inc  loop gain of both TIAs, differential and common mode
 * ============================================================================
+* The runner sets flo and the running admittance y_ii, y_qi, y_iq and y_qq
+* (S), measured by replica.inc in a deck of its own.
+*
 * Each TIA's loops are broken at its op-amp outputs by the zero-volt test
 * points of the top level, and the loop gain comes from a voltage and a
 * current injection there, combined as T = (Tv Ti - 1)/(Tv + Ti + 2).
 
-.param flo      = 2.4e9
 .param lo_run   = 0
 .param lo_i     = 1
 .param lo_q     = 0
 
-.include iq_mixer.inc
+.include ../iq_mixer.inc
 
 * RF port idle
 vrfp   rf_p_src 0 0
 vrfn   rf_n_src 0 0
 
 * The quads are open with the LO held, so the running RF side stands in as
-* its admittance at the TIA inputs, measured by the replica.
-.include iq_network.inc
-.include iq_admittance.inc
+* its admittance at the TIA inputs.
+.include ../iq_network.inc
+
+.csparam y_ii={y_ii}
+.csparam y_qi={y_qi}
+.csparam y_iq={y_iq}
+.csparam y_qq={y_qq}
+
+.control
+alter @gyii[gain] = $&y_ii
+alter @gyqi[gain] = $&y_qi
+alter @gyiq[gain] = $&y_iq
+alter @gyqq[gain] = $&y_qq
+.endc
 
 * current injection into the feedback side of each break
 iinj_i_p 0 if_i_p dc 0 ac 0
@@ -28,7 +40,7 @@ iinj_i_n 0 if_i_n dc 0 ac 0
 iinj_q_p 0 if_q_p dc 0 ac 0
 iinj_q_n 0 if_q_n dc 0 ac 0
 
-.include iq_ranges.inc
+.include ../iq_ranges.inc
 
 .control
 save v(xdut.amp_i_p) v(xdut.amp_i_n) v(if_i_p) v(if_i_n) i(v.xdut.vloop_i_p) i(v.xdut.vloop_i_n)
@@ -149,5 +161,3 @@ end
 echo "phase_margin_deg = $dm_worst"
 echo "cm_phase_margin_deg = $cm_worst"
 .endc
-
-.end

@@ -1,9 +1,8 @@
 * ============================================================================
-* conversion.inc  three-phase conversion of the model's comparison
+* gain.inc  three-phase conversion with the held-LO IF ratio
 * ============================================================================
-* The runner sets fratio and rsc_ohm, the running quad's resistance from the
-* switching deck. The benches' quad replica is left out, since it would
-* only measure that resistance again and lengthens the transient by half.
+* The runner sets fratio and rsc_ohm, the running quad's resistance from a
+* replica run in a deck of its own, so no replica lengthens the transient.
 
 .include ../three_phase.inc
 

@@ -1,13 +1,9 @@
-julquad supply rejection bench
 * ============================================================================
-* supply.sp  supply rejection referred to conversion gain
+* supply.inc  supply rejection referred to conversion gain
 * ============================================================================
+* The runner sets fratio to the ripple frequency, and rsc_ohm as for gain.inc.
 
-* the IF ratio of the conversion gain is taken at the ripple frequency
-.param fratio = 1e6
-.include three_phase.inc
-.include quad_resistance.inc
-.include if_ratio.inc
+.include gain.inc
 
 .control
 * 1 MHz supply ripple to the differential IF
@@ -18,5 +14,3 @@ let hripple = db(v(if_p) - v(if_n))
 meas ac ripple_gain_db find hripple at=1e6
 echo "ripple_gain_db = $&ripple_gain_db"
 .endcontrol
-
-.end
