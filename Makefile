@@ -25,7 +25,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 .SECONDARY:
 
-.PHONY: all setup sim iq-sim test pytest rules signoff gm-block lo-crossing quarter-crossing two-tone iq-seeds crossings pictures curves clean
+.PHONY: all setup sim iq-sim test pytest rules signoff cost gm-block lo-crossing quarter-crossing two-tone iq-seeds crossings pictures curves clean
 
 all: $(NETLISTS) $(LAYOUTS) $(MERGED)
 
@@ -167,6 +167,11 @@ signoff: all setup
 	  wait $${job%%:*} || status=1; \
 	  echo; cat build/logs/$${job#*:}.log; \
 	done; exit $$status
+
+# Seconds of each bench in the finished sign-off runs under build/signoff:
+# the ngspice CPU that a command bench records, otherwise each run's wall time
+cost: setup
+	$(PYTHON) -m julquad.cost $(wildcard build/signoff/*)
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ import numpy as np
 
 from julquad import bench, quadrature, threephase
 from julquad.model_bench import Corner, plain, simulate
-from julquad.records import RecordError, mean, read_figures, read_wrdata
+from julquad.records import RecordError, mean, period_average, read_figures, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 BODIES = ROOT / "benches" / "model_iq"
@@ -41,26 +41,43 @@ class RfCurrents:
     input_cm: tuple                  # clamp level of the I and Q pairs, V
     pin_amplitude: float             # RF pin amplitude at fLO, V
     pin_leak: float                  # LO at the RF pins, V
+    gate_drift: float                # largest switch gate's distance from its final mean, V
 
 
 RF_CURRENTS = ["rf_currents_lo_hz", "rf_currents_start_s", "rf_currents_step_s",
                "rf_currents_settle_s", "rf_currents_periods", "rf_currents_clamp_step_v",
                "rf_currents_cm_i_v", "rf_currents_cm_q_v"]
 CLAMPS = ("i_ip", "i_in", "i_qp", "i_qn")
+GATES = ("gate_ph0", "gate_ph90", "gate_ph180", "gate_ph270")
+
+# A gate still moving during the RF steps reads as an I/Q error.
+GATE_DRIFT_LIMIT = 1e-3
 
 
-def period_average(time, value, period):
-    """Moving average over one period, at the record's own points.
+def settling_distance(start, middle, end):
+    """Distance of the first of three equally spaced values from the final one.
 
-    Returns the points that lie at least half a period inside the record.
+    The final value is extrapolated where the values approach it
+    geometrically. Otherwise the whole change plus the last one is taken,
+    which errs high.
     """
-    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
-    keep = (time >= time[0] + period / 2) & (time <= time[-1] - period / 2)
-    if np.count_nonzero(keep) < 2:
-        raise RecordError("the record is shorter than one LO period")
-    inner = time[keep]
-    return inner, (np.interp(inner + period / 2, time, integral)
-                   - np.interp(inner - period / 2, time, integral)) / period
+    first, second = middle - start, end - middle
+    if first * second > 0 and abs(second) < abs(first):
+        return abs(first + second / (1.0 - second / first))
+    return abs(end - start) + abs(second)
+
+
+def gate_drift(record, start, period):
+    """Largest distance of a switch gate's LO-period mean at start from its final mean."""
+    last = record["time"][-1] - period / 2
+    if last <= start:
+        raise RecordError("the running record ends before the first RF step")
+    times = (start, (start + last) / 2, last)
+    drift = 0.0
+    for gate in GATES:
+        inner, averaged = period_average(record["time"], record[gate], period)
+        drift = max(drift, settling_distance(*np.interp(times, inner, averaged)))
+    return drift
 
 
 def pair_currents(record, period):
@@ -81,7 +98,8 @@ def read_rf_currents(folder):
     """Fit of the rf_currents deck's two records."""
     folder = Path(folder)
     settings = read_figures(folder / "run.log", RF_CURRENTS)
-    running = read_wrdata(folder / "rf_currents_running.dat", columns=CLAMPS + ("rf_diff",))
+    running = read_wrdata(folder / "rf_currents_running.dat",
+                          columns=CLAMPS + ("rf_diff",) + GATES)
     held = read_wrdata(folder / "rf_currents_held.dat", columns=CLAMPS)
 
     f_lo = settings["rf_currents_lo_hz"]
@@ -98,6 +116,11 @@ def read_rf_currents(folder):
     period = 1.0 / f_lo
     if settle < period / 2 or starts[1] - starts[0] < settle + (periods + 0.5) * period:
         raise RecordError("the period average of a window reaches into another step")
+    drift = gate_drift(running, starts[0], period)
+    if drift > GATE_DRIFT_LIMIT:
+        raise RecordError(
+            f"a switch gate's mean is {1e3 * drift:.3g} mV from its final value at the first "
+            f"RF step, over {1e3 * GATE_DRIFT_LIMIT:g} mV, so the steps start too early")
 
     # RF at three phases
     time, currents = pair_currents(running, period)
@@ -127,7 +150,7 @@ def read_rf_currents(folder):
 
     return RfCurrents(fit.paths, admittance,
                       (settings["rf_currents_cm_i_v"], settings["rf_currents_cm_q_v"]),
-                      fit.in_phase.pin_amplitude, fit.in_phase.pin_leak)
+                      fit.in_phase.pin_amplitude, fit.in_phase.pin_leak, drift)
 
 
 # ----------------------------------------------------------------------------
@@ -254,6 +277,7 @@ def run(corner):
     bench.say("input_cm_i_v", rf.input_cm[0])
     bench.say("input_cm_q_v", rf.input_cm[1])
     bench.say("pin_amplitude_mv", 1e3 * rf.pin_amplitude)
+    bench.say("gate_drift_mv", 1e3 * rf.gate_drift)
     bench.say("short_circuit_i_ms", 1e3 * abs(rf.short_circuit.in_phase))
     bench.say("short_circuit_q_ms", 1e3 * abs(rf.short_circuit.quadrature))
     for name, value in admittance.items():

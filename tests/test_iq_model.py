@@ -179,10 +179,12 @@ def write_record(path, time, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def rf_currents_records(folder, short_circuit, held_only=False):
+def rf_currents_records(folder, short_circuit, held_only=False, gate_offset=0.0):
     """Both records of the rf_currents deck for known paths and admittance.
 
-    Every clamp carries LO-rate spikes as large as the signal.
+    Every clamp carries LO-rate spikes as large as the signal. The gates
+    swing with the LO about 0.54 V, gate_offset away from it at the first
+    step and settling with a 3 ns time constant.
     """
     time = np.arange(0.0, START + 6 * STEP, PERIOD / 97)
     step = np.clip(np.floor((time - START) / STEP).astype(int), 0, 5)
@@ -210,11 +212,15 @@ def rf_currents_records(folder, short_circuit, held_only=False):
         write_record(folder / "rf_currents_held.dat", time, columns)
     else:
         columns["rf_diff"] = rf_on * PIN * np.cos(2 * np.pi * F_LO * time + rf_phase + 0.4)
+        for index, gate in enumerate(iq_model.GATES):
+            swing = 0.6 * np.clip(np.sin(2 * np.pi * (F_LO * time - index / 4)), 0, None) ** 4
+            columns[gate] = (0.54 + swing - np.mean(swing)
+                             + gate_offset * np.exp(-(time - START) / 3e-9))
         write_record(folder / "rf_currents_running.dat", time, columns)
 
 
-def rf_currents_folder(folder, short_circuit=None):
-    rf_currents_records(folder, short_circuit or currents(3.0, 0.98))
+def rf_currents_folder(folder, short_circuit=None, gate_offset=0.0):
+    rf_currents_records(folder, short_circuit or currents(3.0, 0.98), gate_offset=gate_offset)
     rf_currents_records(folder, short_circuit or currents(3.0, 0.98), held_only=True)
     (folder / "run.log").write_text(rf_currents_log())
     return folder
@@ -229,6 +235,33 @@ def test_rf_currents_known_paths_and_admittance(tmp_path):
     assert result.short_circuit.phase_error_deg == pytest.approx(3.0, abs=1e-4)
     assert result.admittance == pytest.approx(ADMITTANCE, rel=1e-5)
     assert result.input_cm == (0.2998, 0.2997)
+
+
+@pytest.mark.parametrize("offset", [0.6e-3, -0.4e-3])
+def test_gate_drift_from_the_final_mean(tmp_path, offset):
+    result = iq_model.read_rf_currents(rf_currents_folder(tmp_path, gate_offset=offset))
+    assert result.gate_drift == pytest.approx(abs(offset), rel=0.03)
+
+
+def test_gate_drift_over_a_millivolt_fails(tmp_path):
+    rf_currents_folder(tmp_path, gate_offset=-1.5e-3)
+    with pytest.raises(RecordError, match="1.5 mV from its final value"):
+        iq_model.read_rf_currents(tmp_path)
+
+
+def test_settling_distance_extrapolates_a_geometric_approach():
+    assert iq_model.settling_distance(0.8, 0.4, 0.2) == pytest.approx(0.8)
+    assert iq_model.settling_distance(-0.8, -0.2, -0.05) == pytest.approx(0.8)
+    # moving away, so the whole change and the last one are taken
+    assert iq_model.settling_distance(0.1, 0.2, 0.5) == pytest.approx(0.7)
+
+
+def test_rf_currents_without_gate_record_fails(tmp_path):
+    rf_currents_folder(tmp_path)
+    record = tmp_path / "rf_currents_running.dat"
+    record.write_text(record.read_text().replace("gate_ph90", "gate_x", 1))
+    with pytest.raises(RecordError, match="no column gate_ph90"):
+        iq_model.read_rf_currents(tmp_path)
 
 
 @pytest.mark.parametrize("weak", ["i", "q"])

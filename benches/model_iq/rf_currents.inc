@@ -17,19 +17,20 @@
 * The RF steps come first, because a clamp step rails the open-loop op-amps,
 * which take tens of ns to recover.
 *
-* After the LO starts, the AC-coupled gates and their bias settle within
-* about 40 ns, and the transconductor's self-bias follows with a time
-* constant near 60 ns. A drift left in the steps reads as an I/Q error: at
-* slow_cold, with a gate bias of a fifth of today's current, a start of
-* 15 ns gave 44.6 dB of image rejection and 100 ns gave 74 dB. With the bias
-* as it is, a start of 60 ns gives 74 to 84 dB at the three corners.
+* After the LO starts, the AC-coupled gates settle to their bias, and a
+* drift left in the steps reads as an I/Q error: at slow_cold, with a gate
+* bias of a fifth of today's current, a start of 15 ns gave 44.6 dB of image
+* rejection and 100 ns gave 74 dB. The bench therefore fails when a gate's
+* LO-period mean at the first step lies more than 1 mV from its final value.
+* A start of 50 ns leaves about 0.33 mV at slow_cold, where the gates settle
+* slowest, and tinit is the setting to revisit when the LO generator changes.
 *
 * The fit averages over one LO period before it takes window means, so
 * settle must exceed half a period (0.21 ns). The quads settle 0.1 ns after
 * that, and 0.5 ns is taken.
 .param rfamp    = 20m
 .param dv       = 10m
-.param tinit    = 60n
+.param tinit    = 50n
 .param settle   = 0.5n
 .param periods  = 8
 .param tstep    = {settle + periods/flo + 0.25n}
@@ -112,22 +113,30 @@ alter rsqn = 1e-3
 * LO running
 * ----------------------------------------------------------------------------
 save i(vmip) i(vmin) i(vmqp) i(vmqn) v(rf_p) v(rf_n)
+save v(xdut.xrf.ph0) v(xdut.xrf.ph90) v(xdut.xrf.ph180) v(xdut.xrf.ph270)
 tran 2p $&tstop 0 4p
 let i_ip = i(vmip)
 let i_in = i(vmin)
 let i_qp = i(vmqp)
 let i_qn = i(vmqn)
 let rf_diff = v(rf_p) - v(rf_n)
-wrdata rf_currents_running.dat i_ip i_in i_qp i_qn rf_diff
+let gate_ph0 = v(xdut.xrf.ph0)
+let gate_ph90 = v(xdut.xrf.ph90)
+let gate_ph180 = v(xdut.xrf.ph180)
+let gate_ph270 = v(xdut.xrf.ph270)
+wrdata rf_currents_running.dat i_ip i_in i_qp i_qn rf_diff gate_ph0 gate_ph90 gate_ph180 gate_ph270
 
 * ----------------------------------------------------------------------------
 * LO held with every switch off
 * ----------------------------------------------------------------------------
 * The clamps carry the TIAs' own currents too, and a 10 mV step rails the
 * open-loop op-amps. The same steps with the quads off give those currents
-* alone, to be subtracted.
+* alone, to be subtracted. With lo_i_p and lo_i_n high every phase is low,
+* and the Q pins are held as well, so that no LO edge sets the time step.
 alter @vloip[pulse] = [ $&lo_vdd $&lo_vdd $&lo_half $&lo_tedge $&lo_tedge $&lo_width $&lo_tlo ]
 alter @vloin[pulse] = [ $&lo_vdd $&lo_vdd $&lo_half $&lo_tedge $&lo_tedge $&lo_width $&lo_tlo ]
+alter @vloqp[pulse] = [ 0 0 $&lo_half $&lo_tedge $&lo_tedge $&lo_width $&lo_tlo ]
+alter @vloqn[pulse] = [ $&lo_vdd $&lo_vdd $&lo_half $&lo_tedge $&lo_tedge $&lo_width $&lo_tlo ]
 alter @vrfon[dc] = 0
 tran 2p $&tstop 0 20p
 let i_ip = i(vmip)
