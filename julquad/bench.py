@@ -8,9 +8,11 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from julquad import quadrature, quarter, threephase
-from julquad.records import (TONE, RecordError, dbm_into, phasor, read_figures, read_wrdata,
-                             tone_window)
+from julquad.records import (TONE, RecordError, dbm_into, period_average, phasor, read_figures,
+                             read_wrdata, tone_window)
 
 SOURCE_OHMS = 100.0
 
@@ -67,11 +69,36 @@ def conversion(folder):
     say("gain_db", three_phase_gain(folder))
 
 
+SUPPLY = ["supply_lo_hz", "supply_start_s", "supply_step_s", "supply_settle_s",
+          "supply_periods", "quad_resistance_ohm", "z_1mhz_ohm", "ripple_gain_db"]
+
+
 def supply(folder):
-    gain_db = three_phase_gain(folder)
-    ripple_db = read_figures(folder / "run.log", ["ripple_gain_db"])["ripple_gain_db"]
+    """Conversion gain at 1 MHz from the clamped short-circuit current, and
+    the supply rejection referred to it."""
+    settings = read_figures(folder / "run.log", SUPPLY)
+    record = read_wrdata(folder / "supply_currents.dat", columns=("sc_diff", "rf_diff"))
+    f_lo = settings["supply_lo_hz"]
+    periods = settings["supply_periods"]
+    if f_lo <= 0 or periods != int(periods) or periods < 1:
+        raise RecordError("supply_lo_hz must be positive and supply_periods a whole number")
+    if settings["supply_settle_s"] < 0.5 / f_lo:
+        raise RecordError("the period average of a window reaches into its step")
+    if settings["z_1mhz_ohm"] <= 0:
+        raise RecordError("z_1mhz_ohm must be positive")
+
+    # The clamps carry LO-rate spikes, so the windows see the period average.
+    time, current = period_average(record["time"], record["sc_diff"], 1.0 / f_lo)
+    rf_diff = np.interp(time, record["time"], record["rf_diff"])
+    starts = [settings["supply_start_s"] + index * settings["supply_step_s"] for index in range(3)]
+    result = threephase.fit(time, current, rf_diff, f_lo, starts, settings["supply_settle_s"],
+                            int(periods))
+
+    gain_db = 20.0 * math.log10(result.gain * settings["z_1mhz_ohm"])
+    say("short_circuit_ms", 1e3 * result.gain)
+    say("pin_amplitude_mv", 1e3 * result.pin_amplitude)
     say("conversion_1mhz_db", gain_db)
-    say("rejection_db", gain_db - ripple_db)
+    say("rejection_db", gain_db - settings["ripple_gain_db"])
 
 
 # ----------------------------------------------------------------------------

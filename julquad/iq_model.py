@@ -15,7 +15,7 @@ import numpy as np
 
 from julquad import bench, quadrature, threephase
 from julquad.model_bench import Corner, plain, simulate
-from julquad.records import RecordError, mean, read_figures, read_wrdata
+from julquad.records import RecordError, mean, period_average, read_figures, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 BODIES = ROOT / "benches" / "model_iq"
@@ -47,20 +47,6 @@ RF_CURRENTS = ["rf_currents_lo_hz", "rf_currents_start_s", "rf_currents_step_s",
                "rf_currents_settle_s", "rf_currents_periods", "rf_currents_clamp_step_v",
                "rf_currents_cm_i_v", "rf_currents_cm_q_v"]
 CLAMPS = ("i_ip", "i_in", "i_qp", "i_qn")
-
-
-def period_average(time, value, period):
-    """Moving average over one period, at the record's own points.
-
-    Returns the points that lie at least half a period inside the record.
-    """
-    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
-    keep = (time >= time[0] + period / 2) & (time <= time[-1] - period / 2)
-    if np.count_nonzero(keep) < 2:
-        raise RecordError("the record is shorter than one LO period")
-    inner = time[keep]
-    return inner, (np.interp(inner + period / 2, time, integral)
-                   - np.interp(inner - period / 2, time, integral)) / period
 
 
 def pair_currents(record, period):

@@ -109,6 +109,20 @@ def mean(time, value, start, stop):
     return np.trapezoid(window_value, window_time) / (stop - start)
 
 
+def period_average(time, value, period):
+    """Moving average over one period, at the record's own points.
+
+    Returns the points that lie at least half a period inside the record.
+    """
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    keep = (time >= time[0] + period / 2) & (time <= time[-1] - period / 2)
+    if np.count_nonzero(keep) < 2:
+        raise RecordError("the record is shorter than one LO period")
+    inner = time[keep]
+    return inner, (np.interp(inner + period / 2, time, integral)
+                   - np.interp(inner - period / 2, time, integral)) / period
+
+
 def phasor(time, value, frequency, start, periods):
     """Complex amplitude at one frequency over whole periods.
 

@@ -135,13 +135,46 @@ def test_conversion_adds_if_ratio(tmp_path, capsys):
     assert printed["pin_to_source"] == pytest.approx(0.86, rel=2e-3)
 
 
-def test_supply_rejection_is_gain_over_ripple(tmp_path, capsys):
-    time, if_diff, rf_diff = step_record(0.30, 1.0, 0.0, 0.0215)
-    write_run(tmp_path, time, if_diff, rf_diff, ratio_db=-0.1, extra="ripple_gain_db = -25\n")
+def write_supply_run(folder, time, current, rf_diff, z_ohm=4900.0, ripple_db=-60.0, drop=""):
+    with open(folder / "supply_currents.dat", "w") as record:
+        record.write(" time sc_diff rf_diff\n")
+        for row in zip(time, current, rf_diff):
+            record.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    settings = {"supply_lo_hz": F_LO, "supply_start_s": STARTS[0],
+                "supply_step_s": STARTS[1] - STARTS[0], "supply_settle_s": SETTLE,
+                "supply_periods": PERIODS, "quad_resistance_ohm": 590.0,
+                "z_1mhz_ohm": z_ohm, "ripple_gain_db": ripple_db}
+    (folder / "run.log").write_text("".join(f"{name} = {value:g}\n"
+                                            for name, value in settings.items() if name != drop))
+
+
+@pytest.mark.parametrize("z_ohm, ripple_db", [(4900.0, -60.0), (2450.0, -25.0)])
+def test_supply_rejection_is_short_circuit_gain_over_ripple(tmp_path, capsys, z_ohm, ripple_db):
+    # 75 uA of short-circuit current for 21.5 mV at the pins, an offset of
+    # 2 uA and 50 uA of ripple at 2 fLO, which the period average removes
+    time, levels, rf_diff = step_record(0.075, 1.0, 0.002, 0.0215)
+    write_supply_run(tmp_path, time, 1e-3 * levels, rf_diff, z_ohm, ripple_db)
     assert bench.main(["supply", "--folder", str(tmp_path)]) == 0
     printed = figures(capsys.readouterr().out)
-    expected = 20 * math.log10(0.30 / 0.0215) - 0.1 + 25
-    assert printed["rejection_db"] == pytest.approx(expected, abs=0.02)
+    gain_db = 20 * math.log10(75e-6 / 0.0215 * z_ohm)
+    assert printed["short_circuit_ms"] == pytest.approx(1e3 * 75e-6 / 0.0215, rel=2e-3)
+    assert printed["conversion_1mhz_db"] == pytest.approx(gain_db, abs=0.02)
+    assert printed["rejection_db"] == pytest.approx(gain_db - ripple_db, abs=0.02)
+
+
+@pytest.mark.parametrize("drop", ["ripple_gain_db", "z_1mhz_ohm"])
+def test_supply_without_a_figure_fails(tmp_path, capsys, drop):
+    time, levels, rf_diff = step_record(0.075, 1.0, 0.002, 0.0215)
+    write_supply_run(tmp_path, time, 1e-3 * levels, rf_diff, drop=drop)
+    assert bench.main(["supply", "--folder", str(tmp_path)]) == 1
+    assert drop in capsys.readouterr().err
+
+
+def test_supply_without_transimpedance_fails(tmp_path, capsys):
+    time, levels, rf_diff = step_record(0.075, 1.0, 0.002, 0.0215)
+    write_supply_run(tmp_path, time, 1e-3 * levels, rf_diff, z_ohm=-1.0)
+    assert bench.main(["supply", "--folder", str(tmp_path)]) == 1
+    assert "z_1mhz_ohm" in capsys.readouterr().err
 
 
 def test_garbled_record_fails(tmp_path, capsys):
