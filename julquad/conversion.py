@@ -1,5 +1,5 @@
 # ============================================================================
-# conversion.py  three-phase conversion and supply rejection of julquad
+# conversion.py  three-phase conversion gain of julquad
 # ============================================================================
 
 import argparse
@@ -13,9 +13,7 @@ from julquad.records import RecordError, read_figures
 ROOT = Path(__file__).resolve().parent.parent
 BODIES = ROOT / "benches" / "conversion"
 
-# IF ratio frequency of each bench, and the figures it prints
-RATIO_HZ = {"gain": 3e6, "supply": 1e6}
-FIGURES = {"gain": bench.conversion, "supply": bench.supply}
+GAIN_IF = 3e6
 
 
 def quad_resistance(corner):
@@ -24,24 +22,23 @@ def quad_resistance(corner):
     return read_figures(folder / "run.log", ["quad_resistance_ohm"])["quad_resistance_ohm"]
 
 
-def run(corner, name):
+def run(corner):
     resistance = quad_resistance(corner)
     if resistance <= 0:
         raise RecordError(f"the replica gives a quad resistance of {resistance:g} ohm")
-    folder = simulate(name, corner, {"fratio": RATIO_HZ[name], "rsc_ohm": resistance},
-                      body=BODIES / f"{name}.inc", top=False)
+    folder = simulate("gain", corner, {"fratio": GAIN_IF, "rsc_ohm": resistance},
+                      body=BODIES / "gain.inc", top=False)
     bench.say("quad_resistance_ohm", resistance)
-    FIGURES[name](folder)
+    bench.conversion(folder)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="julquad three-phase conversion benches")
-    parser.add_argument("bench", choices=sorted(RATIO_HZ))
-    arguments = parser.parse_args(argv)
+    parser = argparse.ArgumentParser(description="julquad three-phase conversion gain")
+    parser.parse_args(argv)
     try:
-        run(Corner.from_environment(), arguments.bench)
+        run(Corner.from_environment())
     except RecordError as error:
-        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        print(f"conversion: {error}", file=sys.stderr)
         return 1
     return 0
 

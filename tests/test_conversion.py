@@ -1,5 +1,5 @@
 # ============================================================================
-# test_conversion.py  conversion and supply commands
+# test_conversion.py  conversion command
 # ============================================================================
 
 import math
@@ -33,8 +33,7 @@ def stand_in(runs, replica_log=f"quad_resistance_ohm = {RESISTANCE}\n"):
             (folder / "run.log").write_text(replica_log)
             return folder
         time, if_diff, rf_diff = settling_record(0.30, 1.0, 0.0, 0.0215, 6e-9)
-        write_run(folder, time, if_diff, rf_diff, ratio_db=-0.4,
-                  extra="ripple_gain_db = -50\n")
+        write_run(folder, time, if_diff, rf_diff, ratio_db=-0.4)
         return folder
     return simulate
 
@@ -44,30 +43,27 @@ def printed(capsys):
             for line in capsys.readouterr().out.splitlines() if " = " in line}
 
 
-@pytest.mark.parametrize("name, ratio_hz", [("gain", 3e6), ("supply", 1e6)])
-def test_replica_runs_first_and_sets_the_three_phase_deck(corner, monkeypatch, name, ratio_hz):
+def test_replica_runs_first_and_sets_the_three_phase_deck(corner, monkeypatch):
     runs = []
     monkeypatch.setattr(conversion, "simulate", stand_in(runs))
-    assert conversion.main([name]) == 0
-    assert [block for block, _, _ in runs] == ["replica", name]
+    assert conversion.main([]) == 0
+    assert [block for block, _, _ in runs] == ["replica", "gain"]
     assert runs[0][2] == "replica.inc"
-    assert runs[1][1] == {"fratio": ratio_hz, "rsc_ohm": RESISTANCE}
+    assert runs[1][1] == {"fratio": 3e6, "rsc_ohm": RESISTANCE}
 
 
-def test_gain_and_rejection(corner, monkeypatch, capsys):
+def test_gain_with_the_replica_resistance(corner, monkeypatch, capsys):
     monkeypatch.setattr(conversion, "simulate", stand_in([]))
-    assert conversion.main(["supply"]) == 0
+    assert conversion.main([]) == 0
     figures = printed(capsys)
-    gain = 20 * math.log10(0.30 / 0.0215) - 0.4
     assert figures["quad_resistance_ohm"] == pytest.approx(RESISTANCE)
-    assert figures["conversion_1mhz_db"] == pytest.approx(gain, abs=0.02)
-    assert figures["rejection_db"] == pytest.approx(gain + 50, abs=0.02)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.30 / 0.0215) - 0.4, abs=0.02)
 
 
 def test_replica_without_its_figure_fails(corner, monkeypatch, capsys):
     runs = []
     monkeypatch.setattr(conversion, "simulate", stand_in(runs, replica_log="quad_current_p = 1\n"))
-    assert conversion.main(["gain"]) == 1
+    assert conversion.main([]) == 1
     assert "quad_resistance_ohm" in capsys.readouterr().err
     assert [block for block, _, _ in runs] == ["replica"]
 
@@ -75,7 +71,7 @@ def test_replica_without_its_figure_fails(corner, monkeypatch, capsys):
 def test_negative_resistance_fails(corner, monkeypatch, capsys):
     monkeypatch.setattr(conversion, "simulate",
                         stand_in([], replica_log="quad_resistance_ohm = -560\n"))
-    assert conversion.main(["gain"]) == 1
+    assert conversion.main([]) == 1
     assert "resistance" in capsys.readouterr().err
 
 
