@@ -4,8 +4,8 @@ julquad_iq LO leakage bench
 * ============================================================================
 
 .param flo      = 2.4e9
-.param tstart   = 60n
-.param periods  = 48
+.param tstart   = 40n
+.param periods  = 24
 .param tstop    = {tstart + periods/flo + 1n}
 .param lo_run   = 1
 .param lo_i     = 1
