@@ -25,7 +25,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 .SECONDARY:
 
-.PHONY: all setup sim iq-sim test pytest rules signoff gm-block lo-crossing quarter-crossing two-tone iq-seeds crossings pictures curves clean
+.PHONY: all setup sim iq-sim test pytest rules signoff gm-block lo-crossing quarter-crossing two-tone iq-seeds iq-mismatch crossings pictures curves clean
 
 all: $(NETLISTS) $(LAYOUTS) $(MERGED)
 
@@ -119,6 +119,31 @@ two-tone: all setup
 # corners beside the nominal runs, for several hours on 8 cores
 iq-seeds: all setup
 	signoff sim signoff/seeds/iq_seeds.toml iq_conversion --out build/seeds
+
+# I/Q path matching over 30 seeds at tt and slow_cold, with each block
+# group's share, and the LO crossing over 30 seeds at the two fast corners,
+# for about two hours on 2 cores. Each corner runs on its own, so that its
+# time is printed, and the summary then reads every seed's record.
+MISMATCH         := signoff/mismatch/iq_mismatch.toml
+MISMATCH_CORNERS := tt slow_cold
+MISMATCH_JOBS    ?= 2
+
+iq-mismatch: all setup
+	@rm -rf build/mismatch; mkdir -p build/mismatch; status=0; \
+	for corner in $(MISMATCH_CORNERS); do \
+	  start=$$(date +%s); \
+	  signoff sim $(MISMATCH) iq_mismatch --corner $$corner -j $(MISMATCH_JOBS) \
+	    --out build/mismatch/iq_mismatch_$$corner >build/mismatch/iq_mismatch_$$corner.log 2>&1 || status=1; \
+	  echo "iq_mismatch at $$corner: $$(( $$(date +%s) - start )) s"; \
+	  grep -E "^row|FAIL" build/mismatch/iq_mismatch_$$corner.log; \
+	done; \
+	start=$$(date +%s); \
+	signoff sim $(MISMATCH) quarter_crossing --corner fast_hot,fast_low -j $(MISMATCH_JOBS) \
+	  --out build/mismatch/quarter_crossing >build/mismatch/quarter_crossing.log 2>&1 || status=1; \
+	echo "quarter_crossing at fast_hot and fast_low: $$(( $$(date +%s) - start )) s"; \
+	grep -E "^row|FAIL" build/mismatch/quarter_crossing.log; \
+	$(PYTHON) -m julquad.iq_mismatch summary build/mismatch --configuration $(MISMATCH) || status=1; \
+	exit $$status
 
 # Each block's shortest bench at the crossings of the specification's
 # ranges, and at the three corners beside them, for both modes

@@ -77,12 +77,18 @@ def pair_currents(record, period):
     return time, averaged
 
 
-def read_rf_currents(folder):
-    """Fit of the rf_currents deck's two records."""
+def read_rf_currents(folder, held=True):
+    """Fit of the rf_currents deck's records.
+
+    With held False the record of the running LO stands alone, for a deck
+    with no TIA at its clamps.
+    """
     folder = Path(folder)
     settings = read_figures(folder / "run.log", RF_CURRENTS)
     running = read_wrdata(folder / "rf_currents_running.dat", columns=CLAMPS + ("rf_diff",))
-    held = read_wrdata(folder / "rf_currents_held.dat", columns=CLAMPS)
+    records = [("running", running)]
+    if held:
+        records.append(("held", read_wrdata(folder / "rf_currents_held.dat", columns=CLAMPS)))
 
     f_lo = settings["rf_currents_lo_hz"]
     periods = settings["rf_currents_periods"]
@@ -113,7 +119,7 @@ def read_rf_currents(folder):
     # Clamp steps, RF idle. The held-LO record holds the TIAs' own share.
     begins, window = threephase.windows(f_lo, starts[3:], settle, periods)
     levels = {}
-    for name, record in (("running", running), ("held", held)):
+    for name, record in records:
         time, currents = pair_currents(record, period)
         for pair in PAIRS:
             levels[name, pair] = [mean(time, currents[pair], begin, begin + window)
@@ -121,8 +127,9 @@ def read_rf_currents(folder):
     admittance = np.zeros((2, 2))
     for row, pair in enumerate(PAIRS):
         for column in range(2):
-            quads = ((levels["running", pair][column + 1] - levels["running", pair][0])
-                     - (levels["held", pair][column + 1] - levels["held", pair][0]))
+            quads = levels["running", pair][column + 1] - levels["running", pair][0]
+            if held:
+                quads -= levels["held", pair][column + 1] - levels["held", pair][0]
             admittance[row, column] = -quads / step
 
     return RfCurrents(fit.paths, admittance,
@@ -134,9 +141,9 @@ def read_rf_currents(folder):
 # TIA pair
 # ----------------------------------------------------------------------------
 
-def tia_pair_names():
+def tia_pair_names(points=RESPONSE_POINTS):
     names = []
-    for point in range(1, RESPONSE_POINTS + 1):
+    for point in range(1, points + 1):
         names.append(f"tia_pair_hz_{point}")
         for output in PAIRS:
             for drive in PAIRS:
@@ -145,14 +152,14 @@ def tia_pair_names():
     return names
 
 
-def read_tia_pair(folder):
+def read_tia_pair(folder, points=RESPONSE_POINTS):
     """Transfer H[output, drive] from each pair's Norton current to the IF, V/A.
 
     Returns {frequency: 2x2 complex array}.
     """
-    figures = read_figures(Path(folder) / "run.log", tia_pair_names())
+    figures = read_figures(Path(folder) / "run.log", tia_pair_names(points))
     response = {}
-    for point in range(1, RESPONSE_POINTS + 1):
+    for point in range(1, points + 1):
         matrix = np.zeros((2, 2), dtype=complex)
         for row, output in enumerate(PAIRS):
             for column, drive in enumerate(PAIRS):
@@ -198,6 +205,27 @@ def image_tone_rejection_db(short_circuit, matrix):
                                              image(short_circuit, matrix))
 
 
+def compose(short_circuit, matrix):
+    """Figures of both paths at the IF from the quad currents and the TIA pair."""
+    paths = wanted(short_circuit, matrix)
+    figures = {
+        "gain_i_db": paths.gain_in_phase_db,
+        "gain_q_db": paths.gain_quadrature_db,
+        "gain_ratio": paths.gain_ratio,
+        "phase_error_deg": paths.phase_error_deg,
+        "balance_rejection_db": paths.image_rejection_db,
+        "image_tone_rejection_db": image_tone_rejection_db(short_circuit, matrix),
+        "short_circuit_phase_error_deg": short_circuit.phase_error_deg,
+        "short_circuit_ratio": short_circuit.gain_ratio,
+    }
+    figures["image_rejection_db"] = min(figures["balance_rejection_db"],
+                                        figures["image_tone_rejection_db"])
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise RecordError(f"{name} is not finite")
+    return figures
+
+
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
@@ -209,12 +237,16 @@ def clear(corner, block):
         path.unlink(missing_ok=True)
 
 
-def run_block(block, corner, parameters, seconds):
-    """Simulate a deck of benches/model_iq, whose body includes the mixer itself."""
+def run_block(block, corner, parameters, seconds, body=None, top=False):
+    """Simulate a deck body, by default the block's own of benches/model_iq.
+
+    Those bodies include the mixer themselves. Another body can take its top
+    level from the runner, as model_bench.simulate's top.
+    """
     clear(corner, block)
     start = monotonic()
     folder = simulate(block, corner, {"flo": F_LO, **parameters},
-                      body=BODIES / f"{block}.inc", top=False)
+                      body=body or BODIES / f"{block}.inc", top=top)
     seconds[block] = monotonic() - start
     return folder
 
@@ -228,22 +260,7 @@ def run(corner):
     response = read_tia_pair(run_block("tia_pair", corner, admittance, seconds))
 
     matrix = at(response, IMAGE_IF)
-    paths = wanted(rf.short_circuit, matrix)
-    figures = {
-        "gain_i_db": paths.gain_in_phase_db,
-        "gain_q_db": paths.gain_quadrature_db,
-        "gain_ratio": paths.gain_ratio,
-        "phase_error_deg": paths.phase_error_deg,
-        "balance_rejection_db": paths.image_rejection_db,
-        "image_tone_rejection_db": image_tone_rejection_db(rf.short_circuit, matrix),
-        "short_circuit_phase_error_deg": rf.short_circuit.phase_error_deg,
-        "short_circuit_ratio": rf.short_circuit.gain_ratio,
-    }
-    figures["image_rejection_db"] = min(figures["balance_rejection_db"],
-                                        figures["image_tone_rejection_db"])
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise RecordError(f"{name} is not finite")
+    figures = compose(rf.short_circuit, matrix)
 
     (corner.folder / "iq_model.json").write_text(json.dumps(plain(
         {"corner": corner.name, "seed": os.environ.get("SIGNOFF_SEED", ""), "f_lo": F_LO,

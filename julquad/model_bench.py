@@ -81,7 +81,7 @@ def simulate(block, corner, parameters=None, body=None, top=True):
     The deck is the corner's header and cell netlist, the top level (unless
     the body brings its own), the given parameters and the block's body from
     benches/model. top is True for julquad.spice, or the name of another
-    file under spice/.
+    file under spice/, or the path of a top level elsewhere.
     """
     folder = corner.folder / block
     folder.mkdir(parents=True, exist_ok=True)
@@ -93,8 +93,8 @@ def simulate(block, corner, parameters=None, body=None, top=True):
              f".include {corner.header}",
              f".include {corner.netlist}"]
     if top:
-        top_level = "julquad.spice" if top is True else top
-        lines.append(f".include {ROOT / 'spice' / top_level}")
+        top_level = ROOT / "spice" / ("julquad.spice" if top is True else top)
+        lines.append(f".include {top_level}")
         parameters = {"flo": F_LO, **(parameters or {})}
     for name, value in (parameters or {}).items():
         lines.append(f".param {name} = {value:.12g}")
