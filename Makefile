@@ -127,22 +127,23 @@ iq-seeds: all setup
 MISMATCH         := signoff/mismatch/iq_mismatch.toml
 MISMATCH_CORNERS := tt slow_cold
 MISMATCH_JOBS    ?= 2
+MISMATCH_OUT     ?= build/mismatch
 
 iq-mismatch: all setup
-	@rm -rf build/mismatch; mkdir -p build/mismatch; status=0; \
+	@mkdir -p $(MISMATCH_OUT); rm -f $(MISMATCH_OUT)/iq_mismatch.rst; status=0; \
 	for corner in $(MISMATCH_CORNERS); do \
 	  start=$$(date +%s); \
 	  signoff sim $(MISMATCH) iq_mismatch --corner $$corner -j $(MISMATCH_JOBS) \
-	    --out build/mismatch/iq_mismatch_$$corner >build/mismatch/iq_mismatch_$$corner.log 2>&1 || status=1; \
+	    --out $(MISMATCH_OUT)/iq_mismatch_$$corner >$(MISMATCH_OUT)/iq_mismatch_$$corner.log 2>&1 || status=1; \
 	  echo "iq_mismatch at $$corner: $$(( $$(date +%s) - start )) s"; \
-	  grep -E "^row|FAIL" build/mismatch/iq_mismatch_$$corner.log; \
+	  grep -E "^row|FAIL" $(MISMATCH_OUT)/iq_mismatch_$$corner.log; \
 	done; \
 	start=$$(date +%s); \
 	signoff sim $(MISMATCH) quarter_crossing --corner fast_hot,fast_low -j $(MISMATCH_JOBS) \
-	  --out build/mismatch/quarter_crossing >build/mismatch/quarter_crossing.log 2>&1 || status=1; \
+	  --out $(MISMATCH_OUT)/quarter_crossing >$(MISMATCH_OUT)/quarter_crossing.log 2>&1 || status=1; \
 	echo "quarter_crossing at fast_hot and fast_low: $$(( $$(date +%s) - start )) s"; \
-	grep -E "^row|FAIL" build/mismatch/quarter_crossing.log; \
-	$(PYTHON) -m julquad.iq_mismatch summary build/mismatch --configuration $(MISMATCH) || status=1; \
+	grep -E "^row|FAIL" $(MISMATCH_OUT)/quarter_crossing.log; \
+	$(PYTHON) -m julquad.iq_mismatch summary $(MISMATCH_OUT) --configuration $(MISMATCH) || status=1; \
 	exit $$status
 
 # Each block's shortest bench at the crossings of the specification's
