@@ -102,12 +102,16 @@ def simulate(block, corner, parameters=None, body=None, top=True):
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
     write_spiceinit(folder, corner.header)
 
-    with open(folder / "run.log", "w") as log:
+    # ngspice buffers what it prints and not its notes, which would otherwise
+    # land in the middle of a printed figure now and then.
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    text = (folder / "run.log").read_text(errors="replace")
+                                stderr=notes).returncode
+    text = "\n".join((folder / name).read_text(errors="replace")
+                     for name in ("run.log", "run.err"))
     if status != 0:
-        raise RecordError(f"{block}: ngspice exited with {status} (see {folder / 'run.log'})")
+        raise RecordError(f"{block}: ngspice exited with {status} "
+                          f"(see {folder / 'run.log'} and run.err)")
     for line in text.splitlines():
         if SPICE_ERROR.search(line):
             raise RecordError(f"{block}: ngspice reported {line.strip()!r}")

@@ -268,8 +268,13 @@ def groups_on(state):
 
 @pytest.fixture
 def corner(tmp_path, monkeypatch):
+    kit = tmp_path / "kit" / "libs.tech" / "ngspice"
+    (kit / "models").mkdir(parents=True)
+    (kit / "osdi").mkdir()
+    (kit / "osdi" / "psp103.osdi").write_text("")
     header = tmp_path / "header.spice"
-    header.write_text("* slow_cold sample 4\n")
+    library = kit / "models" / "cornerMOSlv.lib"
+    header.write_text(f"* slow_cold sample 4\n.lib {library} mos_ss_mismatch\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CELLS)
     folder = tmp_path / "run"
@@ -488,3 +493,27 @@ def test_summary_command_fails_on_a_short_run(tmp_path, capsys):
     assert iq_mismatch.main(["summary", str(folder), "--configuration",
                              str(configuration(tmp_path))]) == 1
     assert "tt_sample_4" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# ngspice output
+# ----------------------------------------------------------------------------
+
+def test_notes_stay_out_of_the_printed_figures_and_errors_in_them_count(corner, monkeypatch):
+    def run(command, cwd, stdout, stderr):
+        stdout.write("tia_pair_cm_i_v = 0.3")
+        stderr.write("Note: Starting dynamic gmin stepping\n")
+        stdout.write("19\n")
+        return model_bench.subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(model_bench.subprocess, "run", run)
+    folder = model_bench.simulate("tia_bias", corner, body=iq_mismatch.BODIES / "tia_pair.inc")
+    assert (folder / "run.log").read_text() == "tia_pair_cm_i_v = 0.319\n"
+
+    def failing(command, cwd, stdout, stderr):
+        stderr.write("Error: no such vector hz\n")
+        return model_bench.subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(model_bench.subprocess, "run", failing)
+    with pytest.raises(RecordError, match="no such vector hz"):
+        model_bench.simulate("tia_bias", corner, body=iq_mismatch.BODIES / "tia_pair.inc")

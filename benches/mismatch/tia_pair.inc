@@ -63,14 +63,17 @@ idrvi   vi_n vi_p  dc 0 ac 0
 idrvq   vq_n vq_p  dc 0 ac 0
 
 .control
+* ngspice buffers what it prints and not its notes, so a note of a later
+* analysis can split a printed line. Every figure is kept in a variable and
+* printed once the last analysis has run.
 op
 let cm_i = (v(vi_p) + v(vi_n))/2
 let cm_q = (v(vq_p) + v(vq_n))/2
-echo "tia_pair_cm_i_v = $&cm_i"
-echo "tia_pair_cm_q_v = $&cm_q"
+set cm_i = "$&cm_i"
+set cm_q = "$&cm_q"
 
-foreach drive i q
-  if $drive = i
+foreach index 1 2
+  if $index = 1
     alter @idrvi[acmag] = 1
     alter @idrvq[acmag] = 0
   else
@@ -85,10 +88,22 @@ foreach drive i q
   let i_im = imag(out_i)
   let q_re = real(out_q)
   let q_im = imag(out_q)
-  echo "tia_pair_hz_1 = $&hz"
-  echo "tia_pair_i{$drive}_re_1 = $&i_re"
-  echo "tia_pair_i{$drive}_im_1 = $&i_im"
-  echo "tia_pair_q{$drive}_re_1 = $&q_re"
-  echo "tia_pair_q{$drive}_im_1 = $&q_im"
+  set hz = "$&hz"
+  set i_re_{$index} = "$&i_re"
+  set i_im_{$index} = "$&i_im"
+  set q_re_{$index} = "$&q_re"
+  set q_im_{$index} = "$&q_im"
 end
+
+echo "tia_pair_cm_i_v = $cm_i"
+echo "tia_pair_cm_q_v = $cm_q"
+echo "tia_pair_hz_1 = $hz"
+echo "tia_pair_ii_re_1 = $i_re_1"
+echo "tia_pair_ii_im_1 = $i_im_1"
+echo "tia_pair_qi_re_1 = $q_re_1"
+echo "tia_pair_qi_im_1 = $q_im_1"
+echo "tia_pair_iq_re_1 = $i_re_2"
+echo "tia_pair_iq_im_1 = $i_im_2"
+echo "tia_pair_qq_re_1 = $q_re_2"
+echo "tia_pair_qq_im_1 = $q_im_2"
 .endc
