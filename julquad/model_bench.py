@@ -85,7 +85,7 @@ def simulate(block, corner, parameters=None, body=None, top=True):
     The deck is the corner's header and cell netlist, the top level (unless
     the body brings its own), the given parameters and the block's body from
     benches/model. top is True for julquad.spice, or the name of another
-    file under spice/.
+    file under spice/, or the path of a top level elsewhere.
     """
     folder = corner.folder / block
     folder.mkdir(parents=True, exist_ok=True)
@@ -97,8 +97,8 @@ def simulate(block, corner, parameters=None, body=None, top=True):
              f".include {corner.header}",
              f".include {corner.netlist}"]
     if top:
-        top_level = "julquad.spice" if top is True else top
-        lines.append(f".include {ROOT / 'spice' / top_level}")
+        top_level = ROOT / "spice" / ("julquad.spice" if top is True else top)
+        lines.append(f".include {top_level}")
         parameters = {"flo": F_LO, **(parameters or {})}
     for name, value in (parameters or {}).items():
         lines.append(f".param {name} = {value:.12g}")
@@ -106,16 +106,20 @@ def simulate(block, corner, parameters=None, body=None, top=True):
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
     write_spiceinit(folder, corner.header)
 
+    # ngspice buffers what it prints and not its notes, which would otherwise
+    # land in the middle of a printed figure now and then.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "run.log", "w") as log:
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
+                                stderr=notes).returncode
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     (folder / CPU_FILE).write_text(f"{seconds:.3f}\n")
-    text = (folder / "run.log").read_text(errors="replace")
+    text = "\n".join((folder / name).read_text(errors="replace")
+                     for name in ("run.log", "run.err"))
     if status != 0:
-        raise RecordError(f"{block}: ngspice exited with {status} (see {folder / 'run.log'})")
+        raise RecordError(f"{block}: ngspice exited with {status} "
+                          f"(see {folder / 'run.log'} and run.err)")
     for line in text.splitlines():
         if SPICE_ERROR.search(line):
             raise RecordError(f"{block}: ngspice reported {line.strip()!r}")
