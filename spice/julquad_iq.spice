@@ -12,11 +12,12 @@
 * against held TIA inputs.
 *
 * Phases, with Q lagging I by 90 deg at the LO pins
-*   ph0   = NOR(lo_i_n, lo_q_p)    0 to 90 deg
-*   ph90  = NOR(lo_q_n, lo_i_n)   90 to 180 deg
-*   ph180 = NOR(lo_i_p, lo_q_n)  180 to 270 deg
-*   ph270 = NOR(lo_q_p, lo_i_p)  270 to 360 deg
-* The first input of each NOR starts its pulse and the second ends it.
+*   ph0   = AND(lo_i_p, lo_q_n)    0 to 90 deg
+*   ph90  = AND(lo_q_p, lo_i_p)   90 to 180 deg
+*   ph180 = AND(lo_i_n, lo_q_p)  180 to 270 deg
+*   ph270 = AND(lo_q_n, lo_i_n)  270 to 360 deg
+* The first input of each AND rises to start its pulse and the second falls
+* to end it. With both I pins low every phase is low.
 *
 * The Q quad takes ph270 on its direct switches and ph90 on its crossed
 * ones, so Q lags I by 90 deg at the IF and a tone above the LO lands at a
@@ -29,10 +30,10 @@ xgm     rf_p rf_n gm_p gm_n ib_gm vdd vss                   transconductor
 xccp    gm_p cc_p  cap_cmim w=44.7u l=44.7u m=1
 xccn    gm_n cc_n  cap_cmim w=44.7u l=44.7u m=1
 
-xph0    lo_i_n lo_q_p ph0   vlo vdd_lo vss                  lo_quarter
-xph90   lo_q_n lo_i_n ph90  vlo vdd_lo vss                  lo_quarter
-xph180  lo_i_p lo_q_n ph180 vlo vdd_lo vss                  lo_quarter
-xph270  lo_q_p lo_i_p ph270 vlo vdd_lo vss                  lo_quarter
+xph0    lo_i_p lo_q_n ph0   vlo vdd_lo vss                  lo_quarter
+xph90   lo_q_p lo_i_p ph90  vlo vdd_lo vss                  lo_quarter
+xph180  lo_i_n lo_q_p ph180 vlo vdd_lo vss                  lo_quarter
+xph270  lo_q_n lo_i_n ph270 vlo vdd_lo vss                  lo_quarter
 
 * Zero-volt test point at which the current bench reads the LO generator's
 * share. A plain wire in every other bench.

@@ -23,7 +23,7 @@ CASES = iq_mismatch.ROOT / "tests" / "cases"
 # One kit device in each subcircuit that holds a group, and a continued line
 CELLS = """* cells
 .subckt lo_quarter start stop out bias vdd vss
-XM1 nor start vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XM1 nand start stack vss sg13_lv_nmos w=9u l=0.13u ng=2 m=1
 XC1 drive out cap_cmim w=25.8u l=25.8u m=1
 .ends
 .subckt quad in_p in_n lo_p lo_n out_p out_n vss

@@ -25,9 +25,9 @@ ibias   vdd ibias 20u
 * ----------------------------------------------------------------------------
 * Held RF side
 * ----------------------------------------------------------------------------
-* Both inputs of every NOR high
-vloi    lo_i_p 0 {vdd}
-vloq    lo_i_n 0 {vdd}
+* Both I pins low, so every AND is low
+vloi    lo_i_p 0 0
+vloq    lo_i_n 0 0
 rrfp    rf_p 0 50
 rrfn    rf_n 0 50
 vheld   held 0 0.3

@@ -131,10 +131,10 @@ wrdata rf_currents_running.dat i_ip i_in i_qp i_qn rf_diff gate_ph0 gate_ph90 ga
 * ----------------------------------------------------------------------------
 * The clamps carry the TIAs' own currents too, and a 10 mV step rails the
 * open-loop op-amps. The same steps with the quads off give those currents
-* alone, to be subtracted. With lo_i_p and lo_i_n high every phase is low,
+* alone, to be subtracted. With lo_i_p and lo_i_n low every phase is low,
 * and the Q pins are held as well, so that no LO edge sets the time step.
-alter @vloip[pulse] = [ $&lo_vdd $&lo_vdd $&lo_half $&lo_tedge $&lo_tedge $&lo_width $&lo_tlo ]
-alter @vloin[pulse] = [ $&lo_vdd $&lo_vdd $&lo_half $&lo_tedge $&lo_tedge $&lo_width $&lo_tlo ]
+alter @vloip[pulse] = [ 0 0 $&lo_half $&lo_tedge $&lo_tedge $&lo_width $&lo_tlo ]
+alter @vloin[pulse] = [ 0 0 $&lo_half $&lo_tedge $&lo_tedge $&lo_width $&lo_tlo ]
 alter @vloqp[pulse] = [ 0 0 $&lo_half $&lo_tedge $&lo_tedge $&lo_width $&lo_tlo ]
 alter @vloqn[pulse] = [ $&lo_vdd $&lo_vdd $&lo_half $&lo_tedge $&lo_tedge $&lo_width $&lo_tlo ]
 alter @vrfon[dc] = 0

@@ -38,8 +38,8 @@ idrvq   xdut.vq_n xdut.vq_p  dc 0 ac 0
 * ----------------------------------------------------------------------------
 * LO held with every switch off
 * ----------------------------------------------------------------------------
-* lo_i_p and lo_i_n both high give 0 at every NOR.
-alter @vloin[pulse] = [ $&lo_vdd $&lo_vdd $&lo_half $&lo_tedge $&lo_tedge $&lo_width $&lo_tlo ]
+* lo_i_p and lo_i_n both low give 0 at every AND.
+alter @vloip[pulse] = [ 0 0 $&lo_half $&lo_tedge $&lo_tedge $&lo_width $&lo_tlo ]
 
 * ----------------------------------------------------------------------------
 * Each pair driven in turn
