@@ -194,10 +194,13 @@ signoff: all setup
 	  echo; cat build/logs/$${job#*:}.log; \
 	done; exit $$status
 
-# Seconds of each bench in the finished sign-off runs under build/signoff:
-# the ngspice CPU that a command bench records, otherwise each run's wall time
+# Seconds of each bench in the finished sign-off runs of the configurations:
+# the ngspice CPU that a command bench records, otherwise each run's wall
+# time. signoff keeps its extraction folders beside them, which hold no run.
+SIGNOFF_RUNS := $(foreach config,$(filter-out $(LIMITS),$(CONFIGS)),build/signoff/$(basename $(notdir $(config))))
+
 cost: setup
-	$(PYTHON) -m julquad.cost $(wildcard build/signoff/*)
+	$(PYTHON) -m julquad.cost $(SIGNOFF_RUNS)
 
 clean:
 	rm -rf build

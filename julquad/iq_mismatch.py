@@ -18,7 +18,6 @@ from julquad.model_bench import Corner, plain
 from julquad.records import RecordError, read_figures, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-BODIES = ROOT / "benches" / "mismatch"
 TOP_LEVELS = ROOT / "spice"
 CONFIGURATION = ROOT / "signoff" / "mismatch" / "iq_mismatch.toml"
 RECORD = "iq_mismatch.json"
@@ -181,31 +180,17 @@ def prepare(corner, name, groups):
     return State(Corner(corner.name, corner.header, netlist, corner.folder / name), top)
 
 
-def admittance_parameters(admittance):
-    return {f"y_{output}{drive}": admittance[row, column]
-            for row, output in enumerate(iq_model.PAIRS)
-            for column, drive in enumerate(iq_model.PAIRS)}
-
-
 def input_cm(state, seconds):
-    """TIA input common mode of each pair at the operating point."""
-    folder = iq_model.run_block("tia_bias", state.corner, admittance_parameters(np.zeros((2, 2))),
-                                seconds, body=BODIES / "tia_pair.inc", top=state.top)
-    figures = read_figures(folder / "run.log", ["tia_pair_cm_i_v", "tia_pair_cm_q_v"])
-    return figures["tia_pair_cm_i_v"], figures["tia_pair_cm_q_v"]
+    return iq_model.input_cm(state.corner, seconds, top=state.top)
 
 
 def rf_side(state, cm, seconds):
-    folder = iq_model.run_block("rf_side", state.corner, {"cm_i": cm[0], "cm_q": cm[1]},
-                                seconds, body=BODIES / "rf_side.inc", top=state.top)
-    rf = iq_model.read_rf_currents(folder, held=False)
+    rf = iq_model.rf_side(state.corner, cm, seconds, top=state.top)
     return rf, rf.gate_drift
 
 
 def tia_pair(state, admittance, seconds):
-    folder = iq_model.run_block("tia_pair", state.corner, admittance_parameters(admittance),
-                                seconds, body=BODIES / "tia_pair.inc", top=state.top)
-    return iq_model.at(iq_model.read_tia_pair(folder, points=1), iq_model.IMAGE_IF)
+    return iq_model.tia_pair(state.corner, admittance, seconds, top=state.top)
 
 
 def run(corner):

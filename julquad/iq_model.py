@@ -19,9 +19,10 @@ from julquad.records import RecordError, mean, period_average, read_figures, rea
 
 ROOT = Path(__file__).resolve().parent.parent
 BODIES = ROOT / "benches" / "model_iq"
+TOP_LEVEL = "julquad_iq.spice"
 F_LO = 2.4e9
 IMAGE_IF = 3e6
-RESPONSE_POINTS = 3
+RESPONSE_POINTS = 1
 PAIRS = ("i", "q")
 
 # About 30 dB below the typical short-circuit conversion. Below it the quads
@@ -94,19 +95,12 @@ def pair_currents(record, period):
     return time, averaged
 
 
-def read_rf_currents(folder, held=True):
-    """Fit of the rf_currents deck's records.
-
-    With held False the record of the running LO stands alone, for a deck
-    with no TIA at its clamps.
-    """
+def read_rf_currents(folder):
+    """Fit of the rf_side deck's record, quad currents into the clamps."""
     folder = Path(folder)
     settings = read_figures(folder / "run.log", RF_CURRENTS)
     running = read_wrdata(folder / "rf_currents_running.dat",
                           columns=CLAMPS + ("rf_diff",) + GATES)
-    records = [("running", running)]
-    if held:
-        records.append(("held", read_wrdata(folder / "rf_currents_held.dat", columns=CLAMPS)))
 
     f_lo = settings["rf_currents_lo_hz"]
     periods = settings["rf_currents_periods"]
@@ -139,21 +133,14 @@ def read_rf_currents(folder, held=True):
                 f"the {pair.upper()} quad delivers {1e3 * abs(value):.3g} mS per RF pin volt, "
                 f"below {1e3 * SHORT_CIRCUIT_FLOOR:g} mS, so its switches hardly conduct")
 
-    # Clamp steps, RF idle. The held-LO record holds the TIAs' own share.
+    # Clamp steps, RF idle
     begins, window = threephase.windows(f_lo, starts[3:], settle, periods)
-    levels = {}
-    for name, record in records:
-        time, currents = pair_currents(record, period)
-        for pair in PAIRS:
-            levels[name, pair] = [mean(time, currents[pair], begin, begin + window)
-                                  for begin in begins]
+    levels = {pair: [mean(time, currents[pair], begin, begin + window) for begin in begins]
+              for pair in PAIRS}
     admittance = np.zeros((2, 2))
     for row, pair in enumerate(PAIRS):
         for column in range(2):
-            quads = levels["running", pair][column + 1] - levels["running", pair][0]
-            if held:
-                quads -= levels["held", pair][column + 1] - levels["held", pair][0]
-            admittance[row, column] = -quads / step
+            admittance[row, column] = -(levels[pair][column + 1] - levels[pair][0]) / step
 
     return RfCurrents(fit.paths, admittance,
                       (settings["rf_currents_cm_i_v"], settings["rf_currents_cm_q_v"]),
@@ -260,11 +247,11 @@ def clear(corner, block):
         path.unlink(missing_ok=True)
 
 
-def run_block(block, corner, parameters, seconds, body=None, top=False):
+def run_block(block, corner, parameters, seconds, body=None, top=TOP_LEVEL):
     """Simulate a deck body, by default the block's own of benches/model_iq.
 
-    Those bodies include the mixer themselves. Another body can take its top
-    level from the runner, as model_bench.simulate's top.
+    top is the top level that the deck takes from the runner, as
+    model_bench.simulate's top: julquad_iq.spice, or a copy of it elsewhere.
     """
     clear(corner, block)
     start = monotonic()
@@ -274,21 +261,48 @@ def run_block(block, corner, parameters, seconds, body=None, top=False):
     return folder
 
 
+def admittance_parameters(admittance):
+    return {f"y_{output}{drive}": admittance[row, column]
+            for row, output in enumerate(PAIRS) for column, drive in enumerate(PAIRS)}
+
+
+def input_cm(corner, seconds, top=TOP_LEVEL):
+    """TIA input common mode of each pair at the operating point."""
+    folder = run_block("tia_bias", corner, admittance_parameters(np.zeros((2, 2))), seconds,
+                       body=BODIES / "tia_pair.inc", top=top)
+    figures = read_figures(folder / "run.log", ["tia_pair_cm_i_v", "tia_pair_cm_q_v"])
+    return figures["tia_pair_cm_i_v"], figures["tia_pair_cm_q_v"]
+
+
+def rf_side(corner, cm, seconds, top=TOP_LEVEL):
+    """Quad currents of the RF side into clamps at each pair's common mode."""
+    folder = run_block("rf_side", corner, {"cm_i": cm[0], "cm_q": cm[1]}, seconds, top=top)
+    return read_rf_currents(folder)
+
+
+def tia_pair(corner, admittance, seconds, top=TOP_LEVEL):
+    """Both TIAs' transfer at the image IF with the running admittance."""
+    folder = run_block("tia_pair", corner, admittance_parameters(admittance), seconds, top=top)
+    return at(read_tia_pair(folder), IMAGE_IF)
+
+
 def run(corner):
+    """The quad currents from the RF side alone, and the TIA pair's transfer.
+
+    The TIA pair's operating point gives the clamp levels of the RF side. Both
+    decks hold the bias and the RF side first, as the whole mixer does, so
+    each device draws the mismatch of the whole mixer at the same seed.
+    """
     seconds = {}
-    rf = read_rf_currents(run_block("rf_currents", corner, {}, seconds))
-
-    admittance = {f"y_{output}{drive}": rf.admittance[row, column]
-                  for row, output in enumerate(PAIRS) for column, drive in enumerate(PAIRS)}
-    response = read_tia_pair(run_block("tia_pair", corner, admittance, seconds))
-
-    matrix = at(response, IMAGE_IF)
+    cm = input_cm(corner, seconds)
+    rf = rf_side(corner, cm, seconds)
+    admittance = admittance_parameters(rf.admittance)
+    matrix = tia_pair(corner, rf.admittance, seconds)
     figures = compose(rf.short_circuit, matrix)
 
     (corner.folder / "iq_model.json").write_text(json.dumps(plain(
         {"corner": corner.name, "seed": os.environ.get("SIGNOFF_SEED", ""), "f_lo": F_LO,
-         "image_if": IMAGE_IF, "rf_currents": rf,
-         "tia_pair": {frequency: matrix for frequency, matrix in response.items()},
+         "image_if": IMAGE_IF, "rf_currents": rf, "tia_pair": {IMAGE_IF: matrix},
          "figures": figures, "seconds": seconds}), indent=1))
 
     bench.say("input_cm_i_v", rf.input_cm[0])

@@ -208,14 +208,14 @@ def paths(phase_error_deg=0.0, ratio=1.0):
 
 
 def test_running_record_alone_gives_paths_and_admittance(tmp_path):
-    result = iq_model.read_rf_currents(write_rf_record(tmp_path, paths(1.5, 1.07)), held=False)
+    result = iq_model.read_rf_currents(write_rf_record(tmp_path, paths(1.5, 1.07)))
     assert result.short_circuit.gain_ratio == pytest.approx(1.07, rel=1e-5)
     assert result.short_circuit.phase_error_deg == pytest.approx(1.5, abs=1e-4)
     assert result.admittance == pytest.approx(ADMITTANCE, rel=1e-5)
 
 
 def test_settled_gates_give_no_drift(tmp_path):
-    result = iq_model.read_rf_currents(write_rf_record(tmp_path, paths()), held=False)
+    result = iq_model.read_rf_currents(write_rf_record(tmp_path, paths()))
     assert result.gate_drift < 1e-9
 
 
@@ -485,7 +485,7 @@ def test_notes_stay_out_of_the_printed_figures_and_errors_in_them_count(corner, 
         return model_bench.subprocess.CompletedProcess(command, 0)
 
     monkeypatch.setattr(model_bench.subprocess, "run", run)
-    folder = model_bench.simulate("tia_bias", corner, body=iq_mismatch.BODIES / "tia_pair.inc")
+    folder = model_bench.simulate("tia_bias", corner, body=iq_model.BODIES / "tia_pair.inc")
     assert (folder / "run.log").read_text() == "tia_pair_cm_i_v = 0.319\n"
 
     def failing(command, cwd, stdout, stderr):
@@ -494,4 +494,4 @@ def test_notes_stay_out_of_the_printed_figures_and_errors_in_them_count(corner, 
 
     monkeypatch.setattr(model_bench.subprocess, "run", failing)
     with pytest.raises(RecordError, match="no such vector hz"):
-        model_bench.simulate("tia_bias", corner, body=iq_mismatch.BODIES / "tia_pair.inc")
+        model_bench.simulate("tia_bias", corner, body=iq_model.BODIES / "tia_pair.inc")

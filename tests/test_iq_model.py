@@ -124,7 +124,7 @@ def tia_pair_log(response=RESPONSE):
 
 def test_tia_pair_matrix_is_output_by_drive(tmp_path):
     (tmp_path / "run.log").write_text(tia_pair_log())
-    response = iq_model.read_tia_pair(tmp_path)
+    response = iq_model.read_tia_pair(tmp_path, points=3)
     for frequency, matrix in RESPONSE.items():
         assert np.array_equal(iq_model.at(response, frequency), matrix)
 
@@ -133,14 +133,14 @@ def test_tia_pair_missing_figure_fails(tmp_path):
     text = tia_pair_log().replace("tia_pair_qi_im_3", "tia_pair_qi_im")
     (tmp_path / "run.log").write_text(text)
     with pytest.raises(RecordError, match="tia_pair_qi_im_3"):
-        iq_model.read_tia_pair(tmp_path)
+        iq_model.read_tia_pair(tmp_path, points=3)
 
 
 def test_tia_pair_garbled_figure_fails(tmp_path):
     text = tia_pair_log().replace("tia_pair_ii_re_2 = 5131", "tia_pair_ii_re_2 = 5131 V")
     (tmp_path / "run.log").write_text(text)
     with pytest.raises(RecordError, match="no line for tia_pair_ii_re_2"):
-        iq_model.read_tia_pair(tmp_path)
+        iq_model.read_tia_pair(tmp_path, points=3)
 
 
 def test_frequency_not_run_fails():
@@ -160,10 +160,6 @@ CLAMP = 0.01
 PIN = 0.019
 ADMITTANCE = np.array([[0.6e-3, -0.43e-3], [0.41e-3, 0.58e-3]])
 
-# TIA currents in the held-LO record per clamp step: (I pair, Q pair)
-TIA_SHARE = np.array([[-45e-6, 3e-6], [1e-6, -44e-6]])
-
-
 def rf_currents_log(**changes):
     figures = {"rf_currents_lo_hz": F_LO, "rf_currents_start_s": START,
                "rf_currents_step_s": STEP, "rf_currents_settle_s": SETTLE,
@@ -179,8 +175,8 @@ def write_record(path, time, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def rf_currents_records(folder, short_circuit, held_only=False, gate_offset=0.0):
-    """Both records of the rf_currents deck for known paths and admittance.
+def rf_currents_records(folder, short_circuit, gate_offset=0.0):
+    """Running record of the rf_side deck for known paths and admittance.
 
     Every clamp carries LO-rate spikes as large as the signal. The gates
     swing with the LO about 0.54 V, gate_offset away from it at the first
@@ -196,32 +192,25 @@ def rf_currents_records(folder, short_circuit, held_only=False, gate_offset=0.0)
     for row, (pair, path) in enumerate(zip(iq_model.PAIRS, (short_circuit.in_phase,
                                                             short_circuit.quadrature))):
         driven = np.zeros_like(time)
-        tia = np.zeros_like(time)
         for column in range(2):
-            on = step == column + 4
-            driven -= on * ADMITTANCE[row, column] * CLAMP
-            tia += on * TIA_SHARE[row, column]
+            driven -= (step == column + 4) * ADMITTANCE[row, column] * CLAMP
         signal = rf_on * PIN * abs(path) * np.cos(cmath.phase(path) + rf_phase)
-        pairs[pair] = tia if held_only else signal + driven + tia
+        pairs[pair] = signal + driven
 
     columns = {}
     for pair, difference in pairs.items():
         columns[f"i_{pair}p"] = 0.3e-3 + difference + spikes
         columns[f"i_{pair}n"] = 0.3e-3 - difference + 2 * spikes
-    if held_only:
-        write_record(folder / "rf_currents_held.dat", time, columns)
-    else:
-        columns["rf_diff"] = rf_on * PIN * np.cos(2 * np.pi * F_LO * time + rf_phase + 0.4)
-        for index, gate in enumerate(iq_model.GATES):
-            swing = 0.6 * np.clip(np.sin(2 * np.pi * (F_LO * time - index / 4)), 0, None) ** 4
-            columns[gate] = (0.54 + swing - np.mean(swing)
-                             + gate_offset * np.exp(-(time - START) / 3e-9))
-        write_record(folder / "rf_currents_running.dat", time, columns)
+    columns["rf_diff"] = rf_on * PIN * np.cos(2 * np.pi * F_LO * time + rf_phase + 0.4)
+    for index, gate in enumerate(iq_model.GATES):
+        swing = 0.6 * np.clip(np.sin(2 * np.pi * (F_LO * time - index / 4)), 0, None) ** 4
+        columns[gate] = (0.54 + swing - np.mean(swing)
+                         + gate_offset * np.exp(-(time - START) / 3e-9))
+    write_record(folder / "rf_currents_running.dat", time, columns)
 
 
 def rf_currents_folder(folder, short_circuit=None, gate_offset=0.0):
     rf_currents_records(folder, short_circuit or currents(3.0, 0.98), gate_offset=gate_offset)
-    rf_currents_records(folder, short_circuit or currents(3.0, 0.98), held_only=True)
     (folder / "run.log").write_text(rf_currents_log())
     return folder
 
@@ -274,9 +263,9 @@ def test_rf_currents_without_conversion_fail(tmp_path, weak):
         iq_model.read_rf_currents(tmp_path)
 
 
-def test_rf_currents_without_held_record_fails(tmp_path):
+def test_rf_currents_without_running_record_fails(tmp_path):
     rf_currents_folder(tmp_path)
-    (tmp_path / "rf_currents_held.dat").unlink()
+    (tmp_path / "rf_currents_running.dat").unlink()
     with pytest.raises(RecordError, match="no such record"):
         iq_model.read_rf_currents(tmp_path)
 
@@ -324,29 +313,36 @@ def fake_ngspice(monkeypatch, failing=None, without_records=False):
         block = cwd.name
         if block == failing:
             stdout.write("Error: no such vector i_ip\n")
-        elif block == "rf_currents":
+        elif block == "rf_side":
             if not without_records:
                 rf_currents_records(cwd, currents(3.0, 0.98))
-                rf_currents_records(cwd, currents(3.0, 0.98), held_only=True)
             stdout.write(rf_currents_log())
         else:
-            stdout.write(tia_pair_log())
+            stdout.write(TIA_BIAS_LOG + tia_pair_log(IMAGE_RESPONSE))
         return subprocess.CompletedProcess(command, 0)
     monkeypatch.setattr(model_bench.subprocess, "run", run)
 
 
-def test_command_assembles_both_decks(corner, monkeypatch, capsys):
+TIA_BIAS_LOG = "tia_pair_cm_i_v = 0.2991\ntia_pair_cm_q_v = 0.2993\n"
+IMAGE_RESPONSE = {3e6: RESPONSE[3e6]}
+
+
+def test_command_assembles_the_three_decks(corner, monkeypatch, capsys):
     fake_ngspice(monkeypatch)
     assert iq_model.main([]) == 0
 
-    rf_deck = (corner.folder / "rf_currents" / "run.sp").read_text().splitlines()
-    assert rf_deck[0].startswith("julquad model block rf_currents")
+    rf_deck = (corner.folder / "rf_side" / "run.sp").read_text().splitlines()
+    assert rf_deck[0].startswith("julquad model block rf_side")
     assert rf_deck[1] == f".include {corner.header}"
     assert rf_deck[2] == f".include {corner.netlist}"
-    assert rf_deck[3] == ".param flo = 2400000000"
-    assert rf_deck[4].endswith("benches/model_iq/rf_currents.inc")
-    assert not any("julquad_iq.spice" in line for line in rf_deck)
+    assert rf_deck[3].endswith("spice/julquad_iq.spice")
+    assert rf_deck[4] == ".param flo = 2400000000"
+    # the clamps sit at the common mode of the TIA pair's operating point
+    assert rf_deck[5:7] == [".param cm_i = 0.2991", ".param cm_q = 0.2993"]
+    assert rf_deck[-2].endswith("benches/model_iq/rf_side.inc")
 
+    bias_deck = (corner.folder / "tia_bias" / "run.sp").read_text().splitlines()
+    assert bias_deck[-2].endswith("benches/model_iq/tia_pair.inc")
     tia_deck = (corner.folder / "tia_pair" / "run.sp").read_text().splitlines()
     assert tia_deck[-2].endswith("benches/model_iq/tia_pair.inc")
     given = {line.split()[1]: float(line.split()[3]) for line in tia_deck
@@ -366,7 +362,7 @@ def test_command_assembles_both_decks(corner, monkeypatch, capsys):
         float(printed["image_rejection_db"]), rel=1e-5)
 
 
-@pytest.mark.parametrize("failing", ["rf_currents", "tia_pair"])
+@pytest.mark.parametrize("failing", ["tia_bias", "rf_side", "tia_pair"])
 def test_failed_block_prints_no_figure(corner, monkeypatch, capsys, failing):
     fake_ngspice(monkeypatch, failing=failing)
     assert iq_model.main([]) == 1

@@ -2,13 +2,12 @@
 * rf_side.inc  quad currents of the quadrature RF side into clamps
 * ============================================================================
 * The runner includes the top level and sets flo and the clamp levels cm_i
-* and cm_q, the TIA input common mode of each pair. The bias comes first and
-* the RF side second, as inside julquad_iq, so that both draw the same
-* mismatch as in the model's decks at the same seed.
+* and cm_q, the TIA input common mode of each pair from the tia_pair deck.
+* The bias comes first and the RF side second, as inside julquad_iq, so that
+* both draw the same mismatch as in the whole mixer at the same seed.
 *
-* The steps and the record are those of the model's rf_currents deck, so its
-* reader fits them. With no TIA at the clamps, the clamp steps need no
-* held-LO run to take the TIAs' share off.
+* With no TIA at the clamps, the clamp steps need no held-LO run to take the
+* TIAs' share off, and the TIAs' own transient is not simulated at all.
 
 .param tlo      = {1/flo}
 .param tedge    = 30p
@@ -16,11 +15,21 @@
 * ----------------------------------------------------------------------------
 * Settings
 * ----------------------------------------------------------------------------
-* The RF steps start once the AC-coupled gates and their bias have settled.
-* The post script checks that every gate's mean has.
+* Six steps of tstep each: RF at three phases 120 deg apart, then RF idle
+* with equal clamps, the I pair 10 mV apart and the Q pair 10 mV apart.
+*
+* After the LO starts, the AC-coupled gates settle to their bias, and a
+* drift left in the steps reads as an I/Q error (failure note 9.4). The
+* reader fails when a gate's LO-period mean at the first step lies more than
+* 1 mV from its final value. A start of 50 ns leaves about 0.3 mV at
+* slow_cold, where the gates settle slowest.
+*
+* The fit averages over one LO period before it takes window means, so
+* settle must exceed half a period (0.21 ns). The quads settle 0.1 ns after
+* that, and 0.5 ns is taken.
 .param rfamp    = 20m
 .param dv       = 10m
-.param tinit    = 60n
+.param tinit    = 50n
 .param settle   = 0.5n
 .param periods  = 8
 .param tstep    = {settle + periods/flo + 0.25n}
