@@ -21,15 +21,16 @@
 * After the LO starts, the AC-coupled gates settle to their bias, and a
 * drift left in the steps reads as an I/Q error (failure note 9.4). The
 * reader fails when a gate's LO-period mean at the first step lies more than
-* 1 mV from its final value. A start of 50 ns leaves about 0.3 mV at
-* slow_cold, where the gates settle slowest.
+* 1 mV from its final value. A start of 60 ns leaves under 0.1 mV at the
+* three corners and five seeds of the model's row; at 50 ns one seed at
+* fast_hot read 0.8 mV.
 *
 * The fit averages over one LO period before it takes window means, so
 * settle must exceed half a period (0.21 ns). The quads settle 0.1 ns after
 * that, and 0.5 ns is taken.
 .param rfamp    = 20m
 .param dv       = 10m
-.param tinit    = 50n
+.param tinit    = 60n
 .param settle   = 0.5n
 .param periods  = 8
 .param tstep    = {settle + periods/flo + 0.25n}
