@@ -21,14 +21,17 @@ julquad_iq LO leakage bench
 vrfp   rf_p_src 0 0
 vrfn   rf_n_src 0 0
 
-.save v(rf_p) v(rf_n)
+* The Cc nodes show the LO that the quads couple back from their gates,
+* which they also mix down to a running offset.
+.save v(rf_p) v(rf_n) v(xdut.xrf.cc_p) v(xdut.xrf.cc_n)
 
 .control
 tran 1p $&tstop 0 2p
 let rf_diff = v(rf_p) - v(rf_n)
+let cc_diff = v(xdut.xrf.cc_p) - v(xdut.xrf.cc_n)
 set wr_singlescale
 set wr_vecnames
-wrdata leakage.dat rf_diff
+wrdata leakage.dat rf_diff cc_diff
 
 echo "leak_lo_hz = $&flo"
 echo "leak_start_s = $&tstart"

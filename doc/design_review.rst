@@ -13,7 +13,9 @@ in it. They worked concrete cases by hand and reported only faults they could
 show. The first landed circuit was reviewed the same way, with simulations
 of its own, which gave the findings R2 to R7, and so was the signed-off
 mixer, which gave R8 to R11. The plan of the quadrature mode was reviewed by
-one more reviewer, which gave Q1 to Q5. The table below gives each
+one more reviewer, which gave Q1 to Q5, the landed quadrature mode the same
+way, which gave R12 to R14, and the plan for its image rejection and the
+cost of verification once more, which gave M1 to M6. The table below gives each
 finding with its failing case, its severity, the fix taken and the test or
 run that covers it. Serious findings carry an S.
 
@@ -237,9 +239,10 @@ run that covers it. Serious findings carry an S.
        45 minutes.
      - serious
      - The whole-mixer three-phase runs once a corner. The seeds run on the
-       model of the mode, composed from two short block decks of the whole
-       julquad_iq instance, so every device draws the same mismatch as in
-       the whole mixer.
+       model of the mode, composed from two short decks, the RF side alone
+       into clamps and the TIA pair, each with the bias and the RF side
+       placed first as in julquad_iq, so every device draws the same
+       mismatch as in the whole mixer.
      - iq_model_image_rejection (5 seeds, three corners), ``make iq-seeds``
        beside it, the CI wall time
    * - Q4
@@ -260,3 +263,86 @@ run that covers it. Serious findings carry an S.
        benches and the model put it at the TIA inputs.
      - iq_tone against the three-phase gain times the held ratio at tt
        (within 0.5 dB on both paths)
+   * - R12
+     - The model's image rejection over five seeds misses 30 dB at
+       slow_cold (28.4 dB, seed 1), and the three attempts stayed on one
+       sizing curve, judged by a proxy outside the project.
+     - serious
+     - A matching bench of the mode over 30 seeds, split by block group
+       as variance shares (``make iq-mismatch``). The pulse generators held
+       about three quarters of the variance at both corners, so the pulse
+       start now passes a NAND2 and one inverter instead of a NOR2 and two
+       inverters (failure note 9.8).
+     - ``make iq-mismatch`` before and after (runs MM1 and MM2),
+       iq_model_image_rejection met at every corner with five seeds (run
+       Q8), ``make iq-seeds`` at the same seeds (run QS2)
+   * - R13
+     - With the LO running and no RF, the Q output sits 9.73 mV off zero
+       at tt, from the drawn quad's unequal LO-to-input capacitances; no
+       row sees it.
+     - moderate
+     - The quad's two rows swap their LO bars, so each LO line couples
+       equally to both inputs (failure note 7.3).
+     - iq_running_offset at every corner from the quadrature three-phase
+       fit (run Q8), the fifteen seeds of ``make iq-seeds`` (run QS2),
+       julquad's running offset printed by its current bench, the four
+       capacitances in the README's drawn-blocks section
+   * - R14
+     - CI needed about 190 CPU-minutes, and 106 of its 120 minutes on two
+       cores.
+     - serious
+     - The supply bench takes its gain from the clamped short-circuit
+       current times the held transimpedance, with no three-phase run; the
+       conversion, model and loop benches fit the settling tail of shorter
+       steps; the replicas run in decks of their own; the quadrature model
+       runs the RF side alone. Each change is recorded side by side with
+       the figures it replaced.
+     - the CPU time that ``.ci/run`` prints, and the side-by-side records
+       of section 13 of the verification runs
+   * - M1
+     - Raising the gate bias to buy slow_cold margin takes the crossing at
+       fast ff 1.08 V below zero.
+     - serious
+     - The gate bias is left as it is; the fix works on the pulse start.
+     - the crossing margin's worst over 30 seeds at fast_hot and fast_low,
+       printed by ``make iq-mismatch`` (run MM2)
+   * - M2
+     - A running-offset row over seeds from fifteen whole-mixer transients
+       would cost about 50 CPU-minutes.
+     - serious
+     - The row takes the offset term of the quadrature three-phase fit at
+       each corner, with no new run.
+     - iq_running_offset in CI; its seeds in ``make iq-seeds`` (run QS2)
+   * - M3
+     - A 0.2 dB tolerance per path cannot see a change in the ratio of the
+       two paths, so a cheaper record could make a missed image-rejection
+       row pass.
+     - serious
+     - Each image-rejection bench takes a cheaper record only when every
+       seed stays within 0.3 dB, the nominal above 60 dB at every corner and
+       every gate within 1 mV of its final mean at the first RF step. The
+       quadrature three-phase failed that and kept its record (failure note
+       5.8); the model's RF side alone met it (within 0.21 dB).
+     - the side-by-side record of section 13.2 of the verification runs
+   * - M4
+     - Five fixed seeds cannot judge a lever, and resizing alone cannot
+       reach the budget.
+     - serious
+     - Each attempt is judged by the rms complex error over 30 seeds with
+       each group's variance share, and the stages of the start edge
+       change, not their sizes.
+     - ``make iq-mismatch`` before and after (runs MM1 and MM2)
+   * - M5
+     - A raised gate bias would leave the held switches near turn-on, and
+       the held benches would read the gain low.
+     - moderate
+     - The gate bias is not raised (M1), so every held switch stays off as
+       before. The held benches do not print a switch conductance, since
+       the case does not arise.
+     - none; the check comes with any change to the gate bias
+   * - M6
+     - No placement of the two quads cancels their LO couplings at the Cc
+       nodes.
+     - minor
+     - The fix stays inside each quad (R13).
+     - as R13

@@ -90,7 +90,9 @@ README.
    With 120 ns steps, a 100 ns settle and 48 LO periods (20 ns) the last
    window ended on the next phase step, and the routine refused the record.
    The first cut also settled too slowly for 100 ns (a 25 ns tail). The
-   steps are now 170 ns with a 145 ns settle.
+   steps became 170 ns with a 145 ns settle. The quadrature three-phase
+   keeps them (note 5.8); julquad's conversion, model and loop benches now
+   fit the settling tail of 60 ns steps instead.
 
 5.3 Two-tone record with repeated time stamps
    The first whole-mixer two-tone record at tt held repeated time values,
@@ -115,6 +117,29 @@ README.
    going from pass to fail, so the fault was not caught in CI (run E2),
    though slow_cold read -16.5 dBm. The fault now draws the mirror 0.5 um
    wide, an eighth of the current, and every corner gives a figure.
+
+5.6 Running offset read as a figure in the wrong unit
+   The quadrature mode's running-offset row took 0.256 mV at tt once the
+   quad's LO straps were redrawn (note 7.3), against a 25 mV limit. signoff
+   takes a value under a hundredth of its limit as a likely unit error and
+   failed the row in CI. The bench prints the offset in mV, and its
+   configuration now says so (``as_printed``).
+
+5.7 Cost account stopped on an extraction folder
+   ``make cost`` read every folder under ``build/signoff``, and the
+   extraction folders that signoff keeps beside the configurations' runs
+   hold no run, so the account stopped and CI printed none. It now reads the
+   folder of each configuration only, and CI fails when it cannot print it.
+
+5.8 A shorter quadrature three-phase record moved the image rejection
+   The quadrature conversion settles each of its three RF phases for 145 ns
+   and averages 48 LO periods. The same records of the signed-off design,
+   read after 120 ns and 8 periods, gave a nominal image rejection of 61.5,
+   58.8 and 68.4 dB at tt, slow_cold and fast_hot, and after 130 ns 66.1,
+   63.1 and 73.1 dB, against 76.7, 73.5 and 82.9 dB from the whole record.
+   The residue of the start-up is then a path mismatch of a few thousandths
+   of a dB, which would move a seed near 30 dB by more than the 0.3 dB that
+   the review allows, so the record was kept whole.
 
 6. In-band linearity
 --------------------
@@ -180,6 +205,18 @@ at the corner given, with tones at fLO + 1.5 MHz and fLO + 2.25 MHz (IM3 at
    An early CMFB drawing had the middle of its sense and reference rows
    more than 20 um from a well tie. A ring of ties now surrounds the
    common-centroid array.
+
+7.3 The drawn quad mixed its own LO down
+   With the LO running and no RF, the quadrature mode's Q output sat
+   9.73 mV off zero at tt and the I output 0.24 mV, without mismatch, and
+   julquad's output 2.80 mV. The quad's lo_p bar ran beside in_p only and
+   its lo_n bar beside in_n only, so the extraction coupled lo_p to in_p by
+   1.896 fF and to in_n by 1.374 fF, and lo_n the other way round. The LO
+   then reached the Cc nodes differentially, and each quad mixed it to DC.
+   The two rows of the quad now swap their LO bars, so each LO line runs
+   beside both inputs: 1.623 and 1.635 fF from lo_p, 1.641 and 1.626 fF
+   from lo_n to in_p and in_n. The running offsets fell below 0.3 mV in
+   both modes (section 12.7 of the verification runs).
 
 8. Input noise
 --------------

@@ -121,13 +121,16 @@ def tone(folder):
 
 def leakage(folder):
     settings = read_figures(folder / "run.log", ["leak_lo_hz", "leak_start_s", "leak_periods"])
-    record = read_wrdata(folder / "leakage.dat", columns=("rf_diff",))
+    record = read_wrdata(folder / "leakage.dat", columns=("rf_diff", "cc_diff"))
     periods = settings["leak_periods"]
     if periods != int(periods):
         raise RecordError("leak_periods is not a whole number")
-    amplitude = abs(phasor(record["time"], record["rf_diff"], settings["leak_lo_hz"],
-                           settings["leak_start_s"], int(periods)))
-    say("lo_dbm", dbm_into(amplitude, SOURCE_OHMS))
+    amplitude = {name: abs(phasor(record["time"], record[name], settings["leak_lo_hz"],
+                                  settings["leak_start_s"], int(periods)))
+                 for name in ("rf_diff", "cc_diff")}
+    say("lo_dbm", dbm_into(amplitude["rf_diff"], SOURCE_OHMS))
+    # differential LO amplitude at the Cc nodes, which the quads mix to DC
+    say("lo_cc_mv", 1e3 * amplitude["cc_diff"])
 
 
 def iq_tone(folder):

@@ -293,14 +293,19 @@ def test_tone_gain(tmp_path, capsys):
 def test_leakage_dbm(tmp_path, capsys):
     time = np.linspace(0, 20e-9, 20001)
     rf_diff = 1e-3 * np.cos(2 * np.pi * 2.4e9 * time)
-    np.savetxt(tmp_path / "leakage.dat", np.column_stack([time, rf_diff]),
-               header="time rf_diff", comments=" ")
+    # 2.5 mV at the Cc nodes, with a DC level and a 3 fLO term that the
+    # phasor at fLO must leave out
+    cc_diff = 0.2 + 2.5e-3 * np.sin(2 * np.pi * 2.4e9 * time) + 1e-3 * np.cos(
+        2 * np.pi * 7.2e9 * time)
+    np.savetxt(tmp_path / "leakage.dat", np.column_stack([time, rf_diff, cc_diff]),
+               header="time rf_diff cc_diff", comments=" ")
     (tmp_path / "run.log").write_text(
         "leak_lo_hz = 2.4e9\nleak_start_s = 5e-9\nleak_periods = 24\n")
     assert bench.main(["leakage", "--folder", str(tmp_path)]) == 0
     printed = figures(capsys.readouterr().out)
     # 1 mV peak into 100 ohm is 5 nW, -53.0 dBm
     assert printed["lo_dbm"] == pytest.approx(-53.01, abs=0.01)
+    assert printed["lo_cc_mv"] == pytest.approx(2.5, rel=1e-3)
 
 
 def test_fit_removes_lo_leak_from_pin_amplitude():
