@@ -142,10 +142,10 @@ of five fixed seeds at each corner. The runs are listed after the table.
    * - Conversion gain at a 3 MHz IF (dB)
      - at least 18
      - extracted
-     - 25.08
-     - 25.74
-     - 23.37
-     - E3
+     - 25.09
+     - 25.76
+     - 23.42
+     - J8
    * -
      -
      - schematic
@@ -156,10 +156,10 @@ of five fixed seeds at each corner. The runs are listed after the table.
    * -
      -
      - model
-     - 24.94
-     - 25.48
+     - 24.93
+     - 25.43
      - 23.32
-     - E3
+     - J8
    * -
      -
      - model of the schematic
@@ -170,10 +170,10 @@ of five fixed seeds at each corner. The runs are listed after the table.
    * - 2.403 GHz tone to 3 MHz (dB)
      - at least 18
      - extracted
-     - 24.94
+     - 24.97
      - not run
      - not run
-     - E3
+     - J8
    * -
      -
      - schematic
@@ -184,10 +184,10 @@ of five fixed seeds at each corner. The runs are listed after the table.
    * - IF response, 3 MHz against 1 MHz (dB)
      - within 1.5
      - extracted
+     - -0.58
      - -0.57
-     - -0.55
      - -0.63
-     - E3
+     - J8
    * -
      -
      - schematic
@@ -198,10 +198,10 @@ of five fixed seeds at each corner. The runs are listed after the table.
    * - Supply rejection at 1 MHz, worst seed (dB)
      - at least 34
      - extracted
-     - 71.14
-     - 64.98
-     - 71.95
-     - E3
+     - 70.95
+     - 64.26
+     - 71.99
+     - J8
    * -
      -
      - schematic
@@ -215,7 +215,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - 4.55
      - 5.17
      - 3.90
-     - E3
+     - J8
    * -
      -
      - schematic
@@ -229,7 +229,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - 97.55
      - 88.96
      - 84.80
-     - E3
+     - J8
    * -
      -
      - schematic
@@ -243,7 +243,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - 65.18
      - 71.87
      - 59.28
-     - E3
+     - J8
    * -
      -
      - schematic
@@ -257,7 +257,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - 3.41
      - 9.59
      - 1.78
-     - E3
+     - J8
    * -
      -
      - schematic
@@ -271,7 +271,7 @@ of five fixed seeds at each corner. The runs are listed after the table.
      - 0.0004
      - 0.0002
      - 0.0004
-     - E3
+     - J8
    * -
      -
      - schematic
@@ -282,10 +282,10 @@ of five fixed seeds at each corner. The runs are listed after the table.
    * - Supply current (mA)
      - at most 7
      - extracted
-     - 5.17
+     - 5.15
      - not run
      - not run
-     - E3
+     - J8
    * -
      -
      - schematic
@@ -296,10 +296,10 @@ of five fixed seeds at each corner. The runs are listed after the table.
    * - In-band IIP3 into 100 ohm (dBm)
      - at least -10
      - model
-     - 1.18
-     - -0.89
+     - 1.15
+     - -0.97
      - -2.82
-     - E3
+     - J8
    * -
      -
      - model of the schematic
@@ -310,10 +310,10 @@ of five fixed seeds at each corner. The runs are listed after the table.
    * - Model less transistors, conversion gain (dB)
      - at most 1 in magnitude
      - model
-     - -0.13
-     - -0.26
-     - -0.06
-     - E3
+     - -0.16
+     - -0.33
+     - -0.10
+     - J8
    * -
      -
      - model of the schematic
@@ -324,10 +324,10 @@ of five fixed seeds at each corner. The runs are listed after the table.
    * - Input noise at a 1 MHz IF, stretch (nV/rtHz)
      - at most 4
      - model
-     - 3.52
-     - 2.86
+     - 3.55
+     - 2.92
      - 5.10 (missed)
-     - E3
+     - J8
    * -
      -
      - model of the schematic
@@ -338,23 +338,30 @@ of five fixed seeds at each corner. The runs are listed after the table.
    * - LO leakage at the RF pins, stretch (dBm)
      - at most -60
      - extracted
-     - -90.13
-     - -84.31
-     - -92.89
-     - E3
+     - -121.37
+     - -115.56
+     - -124.11
+     - J8L
    * - LO crossing above switch turn-on, own row (mV)
      - at least 50
      - extracted
-     - 250.1
-     - 89.67
-     - 452.0
-     - E3
+     - 247.6
+     - 87.09
+     - 449.9
+     - J8
 
 The runs are these:
 
+- J8, ``signoff run signoff/julquad.toml`` of commit 5d2b96b, which signs
+  off the extracted view and the model fitted on it (SIGNOFF PASS), with
+  the quad's LO bars swapped between its rows (failure note 7.3 of the
+  project) and the conversion, supply, model and loop benches that take
+  less CPU (verification runs, section 13);
+- J8L, ``signoff sim signoff/julquad.toml leakage`` of commit a409db2, the
+  leakage bench of J8 with the LO at the Cc nodes printed beside it;
 - E3, ``.ci/run`` on a clean clone of commit b03ff24 with an empty HOME,
-  whose ``signoff run signoff/julquad.toml`` signs off the extracted view
-  and the model fitted on it (SIGNOFF PASS);
+  the sign-off before the quad's LO bars were swapped, from which
+  sections 5 and 6 take their curves and fitted values;
 - S2, ``signoff sim signoff/julquad.toml BENCH --schematic`` for each row's
   bench, of commit 63f2388, whose circuits are those of E3;
 - MS1, ``signoff sim signoff/julquad.toml model --schematic`` of commit
@@ -500,11 +507,10 @@ brings.
 The intercept is the small-signal one. The whole mixer clips at -26 dBm a
 tone at every corner.
 
-The quadrature mode's model gives 28.4 dB of image rejection at slow_cold
-for the worst of five seeds, under its 30 dB row. At ss, 1.08 V and -10 C
-the mismatch of the pulse generators' delays moves each phase's start by
-up to 2.5 ps, and each switch is above turn-on for only 69 ps of the
-period. Its intercept, compression point and noise are not yet stated. The routes between the drawn cells are not drawn, and
+The quadrature mode's intercept, compression point and noise are not yet
+stated. Its image rejection over mismatch is met at every corner (section
+9), and the rms error of the two paths over 30 seeds is given in the
+verification runs, section 12.5. The routes between the drawn cells are not drawn, and
 estimated loads of 10 to 20 fF stand in for them.
 
 8. Drawn blocks
@@ -538,6 +544,14 @@ their own sign-off configurations. The table gives their size.
      - 11
      - 13
 
+The quad's two rows swap their LO bars, so each LO line runs beside both
+RF inputs. Its extraction (``make all`` at commit a409db2) couples lo_p to
+in_p by 1.623 fF and to in_n by 1.635 fF, and lo_n to in_p by 1.641 fF and
+to in_n by 1.626 fF, so the LO reaches the Cc nodes almost purely as common
+mode. The differential LO left there is 12 uV at tt, 23 uV at slow_cold
+and 9 uV at fast_hot (run J8L), and julquad's IF sits 0.076 mV off zero at
+tt with the LO running and no RF (current bench, run J8).
+
 .. figure:: layout/quad.png
 
    Switch quad, two rows of interleaved fingers sharing one centroid.
@@ -561,7 +575,7 @@ their own sign-off configurations. The table gives their size.
 ``julquad_iq`` is the quadrature mixer of the radio: I and Q outputs from
 one transconductor, whose current four non-overlapping 25% LO phases steer
 into two quads and two TIAs in turn. Each phase comes from a pulse generator
-(``lo_quarter``, a NOR2 and two inverters) that drives its two switch gates
+(``lo_quarter``, a NAND2 and one inverter) that drives its two switch gates
 through a 1 pF capacitor, and each gate returns through 2.6 kohm to a bias
 from a replica switch, about 0.3 V under the switch turn-on voltage at every
 corner. A pulse that does not reach vdd at slow_cold still turns its
@@ -606,59 +620,59 @@ transconductor, bias block and pulse generators from their schematics.
      - fast_hot
    * - Gain of the I path at 3 MHz (dB)
      - at least 18
-     - 23.17
-     - 22.31
-     - 22.33
+     - 23.19
+     - 23.27
+     - 22.32
    * - Gain of the Q path at 3 MHz (dB)
      - at least 18
-     - 23.17
-     - 22.30
-     - 22.33
+     - 23.19
+     - 23.27
+     - 22.32
    * - Image rejection at 3 MHz, nominal (dB)
      - at least 30
-     - 76.7
-     - 73.5
-     - 82.9
+     - 75.8
+     - 68.3
+     - 87.1
    * - Image rejection, model, worst of 5 seeds (dB)
      - at least 30
-     - 42.4
-     - 28.4, missed
-     - 43.5
+     - 44.0
+     - 43.4
+     - 43.8
    * - Image rejection, transistors, worst of 5 seeds (dB)
      - printed
-     - 42.2
-     - 28.0
-     - 43.2
+     - @QS2TT@
+     - @QS2SC@
+     - @QS2FH@
    * - 2.403 GHz tone to +3 MHz, lower path (dB)
      - at least 18
-     - 23.17
+     - 23.19
      - not run
      - not run
    * - Same tone at -3 MHz under +3 MHz (dB)
      - at least 30
-     - 93.8
+     - 93.5
      - not run
      - not run
    * - Adjacent LO phases crossing under switch turn-on (mV)
      - at least 50
-     - 136.7
-     - 269.8
-     - 64.8
+     - 135.5
+     - 189.5
+     - 136.8
    * - Time with no switch above turn-on
      - printed
      - 9.6%
-     - 33.4%
-     - 3.1%
+     - 22.2%
+     - 6.7%
    * - Supply current (mA)
      - at most 9
-     - 8.36
+     - 7.77
      - not run
      - not run
    * - TIA loop phase margin, both TIAs (deg)
      - at least 55
-     - 103.9
-     - 90.2
-     - 100.7
+     - 104.0
+     - 90.7
+     - 100.5
    * - CMFB loop phase margin, both TIAs (deg)
      - at least 50
      - 81.8
@@ -676,23 +690,36 @@ transconductor, bias block and pulse generators from their schematics.
      - 0.0004
    * - Differential IF offset, LO held, worst seed (mV)
      - at most 25
-     - 5.38
-     - 5.74
-     - 4.99
+     - 6.94
+     - 7.93
+     - 5.92
+   * - Differential IF offset, LO running, no RF, larger path (mV)
+     - at most 25
+     - 0.23
+     - 0.13
+     - 0.30
+   * - Same, whole mixer, worst of 5 seeds (mV)
+     - printed
+     - @QS2OFFTT@
+     - @QS2OFFSC@
+     - @QS2OFFFH@
    * - LO leakage at the RF pins (dBm), stretch
      - at most -60
-     - -84.2
-     - -84.8
-     - -85.3
+     - -115.2
+     - -114.7
+     - -115.7
 
-The figures come from run E6, ``.ci/run`` on a clean clone of commit
-babbe1e, except the whole mixer's seeds (run QS1, ``make iq-seeds``) and
-the time with no switch above turn-on (run QL2). Both are listed in the
-verification runs.
+The figures come from run Q8, ``signoff run signoff/julquad_iq.toml`` of
+commit 5d2b96b, which met every row and failed only on the pending list,
+which still held the model's image rejection as open (the row has since
+left the list), except the whole mixer's seeds (run
+QS2, ``make iq-seeds``). Both are listed in the verification runs, and run
+E7, CI on a clean clone, gave the same figures. With the LO running and no
+RF, julquad's IF sits 0.076 mV off zero at tt (section 8).
 
 With the LO held every gate rests at its bias, so no quad conducts, and the
 held benches drive the TIA inputs with the running RF side in place as its
-2x2 admittance. The model's image rejection misses its row at slow_cold,
-and so does the whole mixer at the same seed, where mismatch moves each
-phase's start by up to 2.5 ps in a conduction window of about 69 ps
-(section 7).
+2x2 admittance. Over 30 seeds the two paths differ by @MM2SC@% rms in
+complex gain at slow_cold and @MM2TT@% at tt (verification runs, section
+12.5), where the NOR2 pulse generator of the first landing gave 3.12% and
+0.98%.

@@ -55,29 +55,48 @@ GATES = ("gate_ph0", "gate_ph90", "gate_ph180", "gate_ph270")
 GATE_DRIFT_LIMIT = 1e-3
 
 
-def settling_distance(start, middle, end):
-    """Distance of the first of three equally spaced values from the final one.
+# Spacing of the three LO-period means before the first RF step from which
+# the gates' approach to their final level is extrapolated. The gates settle
+# with a time constant of about 8 ns, so 5 ns steps still see the approach
+# well above the few microvolts by which the steps move them.
+DRIFT_SPACING = 5e-9
 
-    The final value is extrapolated where the values approach it
-    geometrically. Otherwise the whole change plus the last one is taken,
-    which errs high.
+
+def remaining_approach(first, middle, last):
+    """Distance of the last of three equally spaced values from the final one.
+
+    Where the values approach it geometrically, the rest of the series is
+    added. Otherwise the last step is taken once more, which errs high only
+    where the values have stopped moving.
     """
-    first, second = middle - start, end - middle
-    if first * second > 0 and abs(second) < abs(first):
-        return abs(first + second / (1.0 - second / first))
-    return abs(end - start) + abs(second)
+    before, after = middle - first, last - middle
+    if before * after > 0 and abs(after) < abs(before):
+        ratio = after / before
+        return abs(after * ratio / (1.0 - ratio))
+    return abs(after)
 
 
-def gate_drift(record, start, period):
-    """Largest distance of a switch gate's LO-period mean at start from its final mean."""
+def gate_drift(record, start, period, spacing=DRIFT_SPACING):
+    """Largest distance of a switch gate's LO-period mean at start from its final mean.
+
+    The approach is extrapolated from the means at start - 2 spacing,
+    start - spacing and start, where the RF already runs as in the first
+    step, and the movement seen from start to the end of the record is
+    taken where it is larger.
+    """
+    first_time = record["time"][0] + period / 2
     last = record["time"][-1] - period / 2
+    if start - 2 * spacing < first_time:
+        raise RecordError("the running record starts too late to see the gates settle")
     if last <= start:
         raise RecordError("the running record ends before the first RF step")
-    times = (start, (start + last) / 2, last)
+    times = (start - 2 * spacing, start - spacing, start, last)
     drift = 0.0
     for gate in GATES:
         inner, averaged = period_average(record["time"], record[gate], period)
-        drift = max(drift, settling_distance(*np.interp(times, inner, averaged)))
+        first, middle, at_start, final = np.interp(times, inner, averaged)
+        drift = max(drift, remaining_approach(first, middle, at_start),
+                    abs(final - at_start))
     return drift
 
 

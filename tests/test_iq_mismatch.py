@@ -170,7 +170,7 @@ def write_rf_record(folder, short_circuit, drift=None, stop=START + 6 * STEP):
     The gates are 25% pulses about BIAS. drift maps a gate to (amplitude, time
     constant) of an exponential settling of its mean.
     """
-    time = np.arange(START - 10e-9, stop, PERIOD / 97)
+    time = np.arange(START - 12e-9, stop, PERIOD / 97)
     step = np.clip(np.floor((time - START) / STEP).astype(int), 0, 5)
     spikes = 40e-6 * np.exp(-((time % PERIOD - PERIOD / 2) / 30e-12) ** 2)
     rf_phase = threephase.STEP * np.minimum(step, 2)

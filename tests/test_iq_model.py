@@ -152,7 +152,7 @@ def test_frequency_not_run_fails():
 # RF currents records
 # ----------------------------------------------------------------------------
 
-START = 1e-9
+START = 12e-9
 SETTLE = 0.5e-9
 PERIODS = 8
 STEP = SETTLE + PERIODS * PERIOD + 0.25e-9
@@ -238,11 +238,43 @@ def test_gate_drift_over_a_millivolt_fails(tmp_path):
         iq_model.read_rf_currents(tmp_path)
 
 
-def test_settling_distance_extrapolates_a_geometric_approach():
-    assert iq_model.settling_distance(0.8, 0.4, 0.2) == pytest.approx(0.8)
-    assert iq_model.settling_distance(-0.8, -0.2, -0.05) == pytest.approx(0.8)
-    # moving away, so the whole change and the last one are taken
-    assert iq_model.settling_distance(0.1, 0.2, 0.5) == pytest.approx(0.7)
+def test_remaining_approach_adds_the_geometric_tail():
+    assert iq_model.remaining_approach(0.8, 0.4, 0.2) == pytest.approx(0.2)
+    assert iq_model.remaining_approach(-0.8, -0.2, -0.05) == pytest.approx(0.05)
+    # moving away, so the last step is taken again
+    assert iq_model.remaining_approach(0.1, 0.2, 0.5) == pytest.approx(0.3)
+
+
+def test_equal_steps_of_a_settled_gate_read_as_the_step():
+    # Two steps of 13 uV, as a settled gate shows them from the RF steps;
+    # the tail of a geometric series would read 1.7 mV here.
+    assert iq_model.remaining_approach(0.538422, 0.538435, 0.538448) == pytest.approx(
+        13e-6, rel=0.01)
+
+
+def test_gate_drift_during_the_steps_is_seen(tmp_path):
+    """A gate that moves after the first step is caught by its final mean."""
+    rf_currents_folder(tmp_path)
+    record = tmp_path / "rf_currents_running.dat"
+    lines = record.read_text().splitlines()
+    names = lines[0].split()
+    column = names.index("gate_ph90")
+    moved = [lines[0]]
+    for line in lines[1:]:
+        values = line.split()
+        time = float(values[0])
+        values[column] = f"{float(values[column]) + 2e-3 * (time > START + 3 * STEP):.12e}"
+        moved.append(" ".join(values))
+    record.write_text("\n".join(moved) + "\n")
+    with pytest.raises(RecordError, match="2 mV from its final value"):
+        iq_model.read_rf_currents(tmp_path)
+
+
+def test_record_that_starts_at_the_first_step_fails(tmp_path):
+    rf_currents_folder(tmp_path)
+    (tmp_path / "run.log").write_text(rf_currents_log(rf_currents_start_s=START - 5e-9))
+    with pytest.raises(RecordError, match="starts too late"):
+        iq_model.read_rf_currents(tmp_path)
 
 
 def test_rf_currents_without_gate_record_fails(tmp_path):
