@@ -719,7 +719,7 @@ RF, julquad's IF sits 0.076 mV off zero at tt (section 8).
 
 With the LO held every gate rests at its bias, so no quad conducts, and the
 held benches drive the TIA inputs with the running RF side in place as its
-2x2 admittance. Over 30 seeds the two paths differ by @MM2SC@% rms in
-complex gain at slow_cold and @MM2TT@% at tt (verification runs, section
+2x2 admittance. Over 30 seeds the two paths differ by 1.24% rms in
+complex gain at slow_cold and 0.94% at tt (verification runs, section
 12.5), where the NOR2 pulse generator of the first landing gave 3.12% and
 0.98%.

@@ -334,8 +334,8 @@ quadrature mode (``iq_model``) on the configured view, at the corner given.
 
    The error follows the delay mismatch of three slow stages, which falls
    only with the square root of device area, so halving it would take about
-   four times the LO current, beyond the supply row. The row stays unmet at
-   slow_cold in the pending list.
+   four times the LO current, beyond the supply row. The row stayed unmet
+   at slow_cold until the pulse start lost a stage (note 9.8).
 
 9.7 Crossing read at the simulator's own points
    The first LO bench took the highest crossing of two adjacent gates as the
@@ -345,3 +345,47 @@ quadrature mode (``iq_model``) on the configured view, at the corner given.
    interpolated on a 0.02 ps grid give 64.8 mV. The bench now writes the
    gates, and ``julquad/quarter.py`` reads them on that grid, with tests of
    known trapezoids.
+
+9.8 Pulse start through two stages
+   Review finding R12 asked for each attempt on the image rejection to be
+   judged by the rms error of the two paths over 30 seeds, with each block
+   group's share as variance (``make iq-mismatch``). For the NOR2 with two
+   inverters (run MM1) the rms complex error was 0.98% at tt and 3.12% at
+   slow_cold, and the pulse generators held 0.75 and 0.74 of the variance,
+   the TIA passives 0.24 at tt, the quads and op-amps under 0.01 each.
+
+   - Attempt 1: a NAND2 of the complementary inputs and one inverter, so
+     that the pulse starts when the start input pulls nand low through an
+     NMOS stack and the output inverter lifts the gate, two stages where
+     there were three, the slowest of them a PMOS stack. The start device
+     sits nearest nand in every cell. Four sizings were run on the LO bench
+     at tt, slow_cold, fast_hot and fast_low (stack, stop pull-up, output
+     PMOS and NMOS, in um): 10/8/14/14 overlapped the phases by up to
+     154 mV at fast_hot, 8/16/12/16 left them 241 mV apart with pulses
+     67 ps wide at slow_cold, 10/12/14/16 left 31.5 mV at fast_hot, and
+     9/14/13/16 gave 136.8 mV at fast_hot and 135.5 mV at tt with pulses of
+     81 to 97 ps, 12 ps wider at slow_cold than the NOR2's. That sizing is
+     kept. Over 30 seeds (run MM2) the rms complex error is 0.94% at tt
+     and 1.24% at slow_cold, under the budget of 3.5%, and the worst seed
+     gives 37.3 dB at slow_cold. The pulse generators still hold the
+     largest share. The model's row is met at every corner: 43.4 dB worst of
+     five seeds at slow_cold, 44.0 dB at tt and 43.8 dB at fast_hot (run
+     Q8), and the whole mixer gives @QS2WORST@ at the same seeds (run QS2).
+     The LO takes 2.22 mA at tt, 0.59 mA less than before.
+
+9.9 Gate drift read from the steps' own movement
+   The model's RF-side deck and the matching bench fail when a switch
+   gate's LO-period mean at the first RF step lies more than 1 mV from its
+   final value. The first estimate extrapolated a geometric approach from
+   three means from the first step to the end of the record. By then the
+   gates have settled to within a few tens of microvolts, and the RF and
+   clamp steps move them by about as much, so two nearly equal steps read
+   as a slow approach: with only the pulse generators' mismatch, tt seed 19
+   read 1.71 mV where the gate moved 0.03 mV after the step, and four of 30
+   tt seeds of the matching bench failed (run MM2a, stopped there). The model's earlier deck, with
+   its RF steps 50 ns after the LO start, read 1.5 mV at fast_hot seed 1
+   the same way (run QM3). The estimate now takes the means 10, 5 and 0 ns before the
+   first step, where the gates still approach by 0.03 to 0.2 mV a step,
+   adds the tail of that geometric approach, and takes the movement from
+   the step to the end of the record where it is larger. The RF steps start
+   60 ns after the LO, and no seed of run Q8 reads more than 0.08 mV.
