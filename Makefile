@@ -116,7 +116,8 @@ two-tone: all setup
 	signoff sim signoff/julquad.toml two_tone
 
 # The quadrature three-phase of the whole mixer at 5 seeds and the three
-# corners beside the nominal runs, for several hours on 8 cores
+# corners beside the nominal runs, 165 CPU-minutes, about half an hour on
+# 8 cores
 iq-seeds: all setup
 	signoff sim signoff/seeds/iq_seeds.toml iq_conversion --out build/seeds
 

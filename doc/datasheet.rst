@@ -640,9 +640,9 @@ transconductor, bias block and pulse generators from their schematics.
      - 43.8
    * - Image rejection, transistors, worst of 5 seeds (dB)
      - printed
-     - @QS2TT@
-     - @QS2SC@
-     - @QS2FH@
+     - 43.9
+     - 42.7
+     - 44.2
    * - 2.403 GHz tone to +3 MHz, lower path (dB)
      - at least 18
      - 23.19
@@ -700,9 +700,9 @@ transconductor, bias block and pulse generators from their schematics.
      - 0.30
    * - Same, whole mixer, worst of 5 seeds (mV)
      - printed
-     - @QS2OFFTT@
-     - @QS2OFFSC@
-     - @QS2OFFFH@
+     - 10.08
+     - 9.41
+     - 10.26
    * - LO leakage at the RF pins (dBm), stretch
      - at most -60
      - -115.2

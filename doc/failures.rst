@@ -370,7 +370,7 @@ quadrature mode (``iq_model``) on the configured view, at the corner given.
      gives 37.3 dB at slow_cold. The pulse generators still hold the
      largest share. The model's row is met at every corner: 43.4 dB worst of
      five seeds at slow_cold, 44.0 dB at tt and 43.8 dB at fast_hot (run
-     Q8), and the whole mixer gives @QS2WORST@ at the same seeds (run QS2).
+     Q8), and the whole mixer gives 42.7 dB at slow_cold at worst at the same seeds (run QS2).
      The LO takes 2.22 mA at tt, 0.59 mA less than before.
 
 9.9 Gate drift read from the steps' own movement

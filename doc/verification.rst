@@ -619,28 +619,36 @@ The model's gain and intercept against IF are curves of the datasheet
 12. Quadrature mode
 -------------------
 
-The figures of the quadrature mode come from these runs, all on
-2026-12-25 and all on the configured view of ``signoff/julquad_iq.toml``
-(the quad, op-amp and CMFB from their merged extraction, the rest from
-schematics):
+The figures of the quadrature mode come from these runs, on 2026-12-25 and
+2026-12-26, all on the configured view of ``signoff/julquad_iq.toml`` (the
+quad, op-amp and CMFB from their merged extraction, the rest from
+schematics) and all with the pulse generator of a NAND2 and one inverter,
+except MM1, QH1, QS1 and E6:
 
-- run QX1, ``signoff sim signoff/crossings/crossings_iq.toml`` with
-  quarter_crossing, iq_if_response, iq_offset, iq_loop and iq_startup at
-  fast_low, ss_bcs and ff_wcs, of commit a242dbd;
-- run QL2, ``signoff sim signoff/julquad_iq.toml quarter_crossing`` at the
-  three corners, and run QX2, the same bench at the three crossings, both
-  of commit babbe1e, whose bench reads the gates on a fine grid;
-- run QM1, ``signoff sim signoff/julquad_iq.toml iq_model`` at five seeds
-  and three corners, and run QM2, the same with ``--samples 0``, both of
-  commit a242dbd;
-- run QH1, ``signoff sim signoff/julquad_iq.toml iq_if_response`` at the
-  three corners of commit a242dbd;
-- run QS1, ``make iq-seeds`` of commit a242dbd;
-- run E5, ``.ci/run`` on a clean clone of commit 1d5d84a with an empty
-  HOME, and run E6, the same of commit babbe1e, whose bench of the LO
-  phases reads the gates on a fine grid. Both end in SIGNOFF OPEN for
-  ``signoff/julquad_iq.toml``, with the model's image rejection at
-  slow_cold as the one open row.
+- run Q8, ``signoff run signoff/julquad_iq.toml`` of commit 5d2b96b. Its
+  spec check met all 14 rows, and it failed only on the pending list, which
+  still held the model's image rejection as open;
+- run QH2, ``signoff sim signoff/julquad_iq.toml iq_if_response`` at the
+  three corners, of commit a409db2;
+- run QM3, ``signoff sim signoff/julquad_iq.toml iq_model`` of commit
+  37972c5, whose model deck ran the whole mixer with clamped TIA inputs and
+  stepped the RF 50 ns after the LO start; run QM4, the same with the steps
+  at 60 ns; and run QM5, ``iq_model`` with ``--samples 0`` of commit
+  5d2b96b, whose deck runs the RF side alone;
+- run QS2, ``signoff sim signoff/seeds/iq_seeds.toml iq_conversion -j 2``,
+  the bench of ``make iq-seeds``, of commit 2911dc4;
+- run QX4, ``make crossings`` of commit 2911dc4;
+- run MM1, ``make iq-mismatch`` of commit 3033b0f, with the pulse
+  generator of a NOR2 and two inverters; run MM2a, the same with the NAND2
+  and the first gate-drift estimate, stopped after the tt seeds (failure
+  note 9.9); and run MM2, ``make iq-mismatch MISMATCH_JOBS=4`` of commit
+  2911dc4;
+- runs QH1 (``iq_if_response``) and QS1 (``make iq-seeds``) of commit
+  a242dbd, and E6, with the NOR2, whose figures stand beside those of the
+  NAND2 below;
+- run E7, ``.ci/run`` on a clean clone of commit 8141bf6 with an empty
+  HOME, which ended in SIGNOFF PASS for ``signoff/julquad_iq.toml`` and
+  repeated the figures of Q8.
 
 12.1 LO phases
 ~~~~~~~~~~~~~~
@@ -650,7 +658,8 @@ of the mixer with its TIA inputs tied to 0.3 V, settles for 100 LO periods
 and records four more (``julquad/quarter.py`` reads them on a 0.02 ps
 grid). The crossing is the highest level at which two adjacent gates are
 both up, and the gap the share of the period with every gate under
-turn-on. Widths are at turn-on. Runs QL2 and QX2 gave the values below.
+turn-on. Widths are at turn-on. Run QX4 gave the values below, and run Q8
+the same at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -666,66 +675,66 @@ turn-on. Widths are at turn-on. Runs QL2 and QX2 gave the values below.
      - LO current (mA)
    * - tt
      - 779.1
-     - 642.3
-     - 136.7
+     - 643.6
+     - 135.5
      - 9.6%
-     - 94.2
-     - 1.383
+     - 94.1 to 94.2
+     - 1.389
      - 0.538
-     - 2.81
+     - 2.22
    * - slow_cold
      - 856.3
-     - 586.5
-     - 269.8
-     - 33.4%
-     - 69.4
-     - 1.125
+     - 666.9
+     - 189.5
+     - 22.2%
+     - 80.9 to 81.3
+     - 1.241
      - 0.610
-     - 1.89
+     - 1.63
    * - fast_hot
      - 693.1
-     - 628.3
-     - 64.8
-     - 3.1%
-     - 101.0
-     - 1.391
+     - 556.3
+     - 136.8
+     - 6.7%
+     - 97.1 to 97.2
+     - 1.401
      - 0.461
-     - 3.35
+     - 2.63
    * - fast_low
      - 693.1
-     - 568.2
-     - 124.9
-     - 9.8%
-     - 94.0
-     - 1.214
+     - 517.6
+     - 175.5
+     - 14.1%
+     - 89.4 to 89.6
+     - 1.222
      - 0.460
-     - 2.60
+     - 2.02
    * - ss_bcs
      - 856.3
-     - 583.6
-     - 272.8
-     - 33.5%
-     - 69.2
-     - 1.124
+     - 666.1
+     - 190.3
+     - 22.1%
+     - 80.9 to 81.3
+     - 1.235
      - 0.610
-     - 1.89
+     - 1.63
    * - ff_wcs
      - 693.1
-     - 573.2
-     - 119.9
-     - 9.4%
-     - 94.3
-     - 1.228
+     - 520.0
+     - 173.1
+     - 14.0%
+     - 89.5 to 89.7
+     - 1.237
      - 0.460
-     - 2.61
+     - 2.03
 
-The four phases agree in width within 0.01 ps and are spaced a quarter
-period apart within 0.002 ps without mismatch. The highest gate voltage,
-1.39 V at fast_hot, stays under the 1.5 V that the kit's models allow
-between any two terminals. The gap at slow_cold is twice the plan's 15%.
-Each path still converts with 22.30 dB there against 23.17 dB at tt
-(E6), where rail-to-rail pulses of the same generators lost 14 dB (failure
-note 9.2). The gap does cost matching, which section 12.5 gives.
+Without mismatch ph0 and ph270 are 0.2 to 0.4 ps wider than ph90 and
+ph180, since the quad's lo_n bar carries 1.7 fF more load than its lo_p
+bar. The highest gate voltage, 1.401 V, stays under the 1.5 V that
+the kit's models allow between any two terminals. The NAND2's pulse starts
+through its NMOS stack and one inverter, so it is 12 ps wider at
+slow_cold than the NOR2's of run E6, and the gap there falls from 33.4% to
+22.2%. The LO takes 2.22 mA at tt against 2.81 mA before.
 
 12.2 Running admittance and held IF ratios
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -736,10 +745,8 @@ over 48 LO periods, three times: with no drive, then with each pair held
 10 mV apart. The run with no drive takes out the quads' own current. The
 entries are the current drawn from each pair, (p - n)/2, per volt on each
 pair. The matrix turns with the ring, so it has the complex form i = -Y z
-with z = v_I + j v_Q, and its part in conj(z) is under 2e-4 mS at every
-corner. Both paths give the same figures to the digits shown.
-
-Run QH1 gave the values below.
+with z = v_I + j v_Q, and its part in conj(z) is under 9e-5 mS at every
+corner. Run QH2 gave the values below.
 
 .. list-table::
    :header-rows: 1
@@ -748,46 +755,38 @@ Run QH1 gave the values below.
      - tt
      - slow_cold
      - fast_hot
-   * - y_ii, y_qq (mS)
-     - 0.703, 0.703
-     - 0.623, 0.624
-     - 0.718, 0.718
-   * - y_qi, y_iq (mS)
-     - 0.529, -0.529
-     - 0.388, -0.388
-     - 0.547, -0.547
    * - Y in complex form (mS)
-     - 0.703 + j0.529
-     - 0.624 + j0.388
-     - 0.718 + j0.547
+     - 0.708 + j0.534
+     - 0.675 + j0.479
+     - 0.712 + j0.540
    * - Held ratio at 3 MHz, wanted (dB, deg)
      - 0.08, -22.4
-     - -0.15, -24.7
-     - 0.20, -19.6
+     - -0.11, -25.3
+     - 0.20, -19.5
    * - Held ratio at 3 MHz, image (dB)
-     - -0.73
-     - -0.77
-     - -0.61
+     - -0.74
+     - -0.86
+     - -0.60
    * - Flatness 3 MHz against 1 MHz, wanted (dB)
      - -0.04
-     - -0.23
+     - -0.21
      - 0.07
 
-The cross term is 62 to 76% of the own term, an angle of 32 to 37 deg
-against the 45 deg of a quad whose every path takes the whole charge of the
-one before. The ring runs I+, Q-, I-, Q+, so Y turns by a positive angle.
-With the TIA input impedance rising with frequency, the held ratio of the
-wanted channel at 3 MHz against 10 kHz lies within 0.2 dB of unity, and
-that of the image 0.6 to 0.8 dB lower, because the cross term turns the
-other way for the image.
+The cross term is 71 to 76% of the own term. The ring runs I+, Q-, I-,
+Q+, so Y turns by a positive angle. With the TIA input impedance rising
+with frequency, the held ratio of the wanted channel at 3 MHz against
+10 kHz lies within 0.2 dB of unity, and that of the image 0.6 to 0.9 dB
+lower, because the cross term turns the other way for the image. The
+shorter gap at slow_cold raised its cross term from 0.388 mS (run QH1 of
+the NOR2) to 0.479 mS.
 
 12.3 Three-phase conversion and the direct tone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The conversion bench runs the replica for the running admittance first,
 then the three-phase transient of the whole mixer with the RF phase stepped
-twice by +120 deg, and the held IF ratios after it. Runs E5 and E6 gave
-the values below, the same in both.
+twice by +120 deg, and the held IF ratios after it. Run Q8 gave the values
+below.
 
 .. list-table::
    :header-rows: 1
@@ -798,63 +797,56 @@ the values below, the same in both.
      - fast_hot
    * - RF pin amplitude against the source
      - 0.946
-     - 0.916
-     - 0.949
+     - 0.933
+     - 0.948
    * - Three-phase gain, I and Q (dB)
-     - 23.09, 23.09
-     - 22.46, 22.45
+     - 23.11, 23.11
+     - 23.38, 23.38
      - 22.13, 22.13
-   * - Held IF ratio at 3 MHz, wanted (dB)
-     - 0.08
-     - -0.15
-     - 0.20
    * - Gain at 3 MHz, I and Q (dB)
-     - 23.17, 23.17
-     - 22.31, 22.30
-     - 22.33, 22.33
+     - 23.19, 23.19
+     - 23.27, 23.27
+     - 22.32, 22.32
    * - Gain ratio g
-     - 0.9998
-     - 0.9996
+     - 0.9997
+     - 0.9994
      - 0.9999
    * - Phase error (deg)
-     - 0.011
-     - -0.001
-     - 0.007
+     - -0.002
+     - -0.026
+     - 0.003
    * - Image rejection from g and phi, and of an equal tone below the LO (dB)
-     - 76.7, 77.5
-     - 73.5, 74.0
-     - 82.9, 83.5
+     - 75.8, 76.5
+     - 68.3, 69.2
+     - 87.1, 88.2
    * - Output offset with the LO running and no RF, I and Q (mV)
-     - 0.20, 9.77
-     - 0.99, 6.18
-     - -0.47, 10.18
+     - -0.030, -0.230
+     - -0.024, -0.133
+     - -0.058, -0.295
 
 The three-phase record gives theta_Q - theta_I = -90 deg within the phase
-error shown, as the convention of the routine asks of a correct mixer. The
-direct tone at tt (iq_tone, E6) converts 2.403 GHz to 3 MHz with 23.169 dB
-on the I path and 23.169 dB on the Q path, 0.003 and 0.001 dB under the
-three-phase gain times the held ratio, and its component at -3 MHz of
-I + jQ lies 93.8 dB under the one at +3 MHz. The tone lands at +3 MHz, so
-the sign of the mode is as section 8 of the datasheet states, and the held
-ratio through the 2x2 admittance carries the three-phase figure to 3 MHz
-within the 0.5 dB that the review asked.
+error shown. The direct tone at tt (iq_tone, Q8) converts 2.403 GHz to
+3 MHz with 23.185 dB on the lower path, and its component at -3 MHz of
+I + jQ lies 93.5 dB under the one at +3 MHz, so the tone lands where
+section 9 of the datasheet states. Each path converts 0.96 dB more at
+slow_cold than with the NOR2 (run E6), where the gap now costs less of
+the charge.
 
-The mode takes 8.36 mA at tt (iq_current, E6), of which 2.81 mA is the
-four pulse generators, against the 9 mA row and the 8.6 mA budget. The
-first cut of the pulse generators took 2.56 mA of 8.01 mA, measured before
-anything else of the mode was sized. The loop margins are 90.2 deg or more
-differential and 76.5 deg or more common mode at the three corners, the
-start-up error 9.59 mV at most (slow_cold), the held offset 5.74 mV at
-most over five seeds (slow_cold), and the LO at the RF pins -84.2 dBm at
+The mode takes 7.77 mA at tt (iq_current, Q8), of which 2.22 mA is the
+four pulse generators, against the 9 mA row. The loop margins are 90.7 deg
+or more differential and 76.5 deg or more common mode at the three corners,
+the start-up error 9.59 mV at most (slow_cold), the held offset 7.93 mV at
+most over five seeds (slow_cold), and the LO at the RF pins -114.7 dBm at
 most.
 
 12.4 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Run QM2 gave the model's figures without mismatch, and the nominal runs of
-QS1 the whole mixer's at the same commit. The model composes the
-short-circuit currents of both quads into clamped TIA inputs with the TIA
-pair's transfer through the running admittance.
+The model composes the short-circuit currents of both quads, from a deck
+of the RF side alone whose TIA inputs are clamped at the TIA pair's common
+mode, with the TIA pair's transfer through the running admittance at the
+wanted and the image IF. Run QM5 gave its figures without mismatch, and run
+Q8 the whole mixer's.
 
 .. list-table::
    :header-rows: 1
@@ -864,49 +856,141 @@ pair's transfer through the running admittance.
      - tt
      - slow_cold
      - fast_hot
-   * - Gain of the I path at 3 MHz (dB)
+   * - Gain of each path at 3 MHz (dB)
      - model
-     - 23.18
-     - 22.34
-     - 22.34
-   * -
-     - transistors
-     - 23.17
-     - 22.31
-     - 22.33
-   * - Gain of the Q path at 3 MHz (dB)
-     - model
-     - 23.18
+     - 23.19
+     - 23.26
      - 22.35
-     - 22.34
    * -
      - transistors
-     - 23.17
-     - 22.30
-     - 22.33
+     - 23.19
+     - 23.27
+     - 22.32
    * - Image rejection (dB)
      - model
-     - 92.3
-     - 80.2
-     - 84.3
+     - 108.6
+     - 90.7
+     - 100.1
    * -
      - transistors
-     - 76.7
-     - 73.5
-     - 82.9
+     - 75.8
+     - 68.3
+     - 87.1
 
-The gains agree within 0.05 dB. Without mismatch the paths are balanced to
-a few thousandths of a dB and of a degree in both views, so the image
-rejection of 74 to 92 dB measures only what is left of the start-up and the
-fit, and the two views need not agree there.
+The gains agree within 0.03 dB. Without mismatch the paths are balanced to
+a few thousandths of a dB and of a degree in both views, so the nominal
+image rejection measures only what is left of the start-up and the fit, and
+the two views need not agree there.
 
 12.5 Image rejection over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Run QM1 gave the model's image rejection at five seeds of each corner, and
-run QS1 the whole mixer's at the same seeds. Every deck of both places the
-mixer first, so each device draws the same mismatch in both. The table
-gives the lower of the two readings of section 12.3 (dB).
+``make iq-mismatch`` runs the decks of the model at 30 seeds at tt and at
+slow_cold, each seed once with all mismatch and once for each block group
+with that group's mismatch alone, and the LO bench at 30 seeds at fast_hot
+and at fast ff 1.08 V (fast_low). A group's share is the mean square of its
+complex error over the mean square with all mismatch. Run MM1 gave the
+figures before the pulse start lost a stage, and run MM2 after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, MM1
+     - tt, MM2
+     - slow_cold, MM1
+     - slow_cold, MM2
+   * - Seeds
+     - 30
+     - 30
+     - 30
+     - 30
+   * - RMS gain error (%)
+     - 0.95
+     - 0.90
+     - 2.98
+     - 1.17
+   * - RMS phase error (deg)
+     - 0.138
+     - 0.161
+     - 0.533
+     - 0.226
+   * - RMS complex error (%)
+     - 0.98
+     - 0.94
+     - 3.12
+     - 1.24
+   * - Share, pulse generators
+     - 0.752
+     - 1.133
+     - 0.740
+     - 1.527
+   * - Share, quads
+     - 0.007
+     - 0.005
+     - 0.008
+     - 0.013
+   * - Share, TIA Rf, Cf, Cin
+     - 0.239
+     - 0.263
+     - 0.023
+     - 0.148
+   * - Share, op-amps, CMFB
+     - 0.008
+     - 0.009
+     - 0.001
+     - 0.005
+   * - Share, transconductor, Cc, bias
+     - 0.022
+     - 0.022
+     - 0.003
+     - 0.020
+   * - Worst seed
+     - 6
+     - 29
+     - 1
+     - 29
+   * - Image rejection, worst seed (dB)
+     - 38.37
+     - 39.34
+     - 28.35
+     - 37.29
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst crossing margin over 30 seeds, MM1 (mV)
+     - Same, MM2 (mV)
+   * - fast_hot
+     - 7.9
+     - 85.7 (seed 13)
+   * - fast_low
+     - 75.5
+     - 136.3 (seed 13)
+
+With the pulse start through an NMOS stack and one inverter, the rms
+complex error at slow_cold fell from 3.12% to 1.24%, under the 3.5% budget
+and now close to tt's 0.94%, and the worst of 30 seeds rose from 28.35 to
+37.29 dB. The pulse generators still hold the largest share at both
+corners, and the TIA passives the next. The share is the mean square of a
+group's complex error over the mean square with all mismatch. The runs of
+one group draw their devices' mismatch afresh, not as in the run with all
+of it (seed 1 at tt: -0.63% gain error with all mismatch, -1.01% from the
+pulse generators alone and +0.89% from the passives alone), so each share
+is an estimate of its own over 30 seeds, and the shares need not sum to 1:
+they sum to 1.43 at tt and 1.71 at slow_cold in MM2, and to 1.03 and 0.78
+in MM1. A ratio of two mean squares over 30 seeds of a two-component error
+lies within 0.6 to 1.7 times its true value 19 times in 20, so the shares
+rank the groups but do not split the error to better than that. With the
+NOR2, one seed at fast_hot left only 7.9 mV of crossing margin (MM1); the
+NAND2 leaves 85.7 mV at fast_hot and 136.3 mV at fast_low over 30 seeds.
+The gate bias did not change, so the held switches stay off as before.
+
+Run Q8 gave the model's image rejection at the five seeds of each corner of
+the sign-off, and run QS2 the whole mixer's at the same seeds. Every deck of
+both places the mixer first, so each device draws the same mismatch in
+both. The table gives the lower of the two readings of section 12.3 (dB).
 
 .. list-table::
    :header-rows: 1
@@ -919,125 +1003,363 @@ gives the lower of the two readings of section 12.3 (dB).
      - fast_hot, model
      - fast_hot, transistors
    * - 1
-     - 51.4
-     - 51.0
-     - 28.4
-     - 28.0
-     - 55.2
-     - 55.6
+     - 46.9
+     - 47.3
+     - 43.4
+     - 43.6
+     - 49.3
+     - 49.7
    * - 2
-     - 42.4
-     - 42.2
-     - 36.3
-     - 36.2
-     - 43.5
-     - 43.2
-   * - 3
-     - 54.4
-     - 53.1
-     - 61.6
-     - 55.7
-     - 57.8
-     - 56.0
-   * - 4
      - 44.0
-     - 44.7
-     - 35.3
-     - 35.8
+     - 43.9
      - 46.7
-     - 47.5
+     - 45.2
+     - 43.9
+     - 44.2
+   * - 3
+     - 53.5
+     - 53.6
+     - 49.6
+     - 50.0
+     - 49.7
+     - 50.6
+   * - 4
+     - 56.3
+     - 58.6
+     - 45.5
+     - 45.8
+     - 64.9
+     - 65.8
    * - 5
-     - 51.9
-     - 53.1
-     - 32.6
-     - 32.3
-     - 47.8
-     - 47.8
+     - 55.1
+     - 56.0
+     - 43.5
+     - 42.7
+     - 51.1
+     - 52.2
 
-Below 45 dB the two agree within 0.7 dB. Above it they part by up to 6 dB.
-There the image lies 50 to 60 dB under the wanted tone, and the model's
-clamped TIA inputs and the whole mixer's start-up leave different residues
-of a few thousandths of a dB and of a degree. The worst seed is the same in both:
-seed 1 at slow_cold, with the Q path 7.7% above the I path and a phase
-error of -1.7 deg in the whole mixer (28.0 dB), against 7.2% and -1.5 deg
-in the model (28.4 dB). Both miss the 30 dB row there, and failure note
-9.6 traces it to the start of each 25% phase, which the pulse generators'
-mismatch moves by up to 2.5 ps at slow_cold. ``make iq-seeds`` itself
-ends with an error, because its own row misses at that seed.
+The whole mixer's worst seed is 42.7 dB at slow_cold (seed 5), 43.9 dB at
+tt (seed 2) and 44.2 dB at fast_hot (seed 2), and the model's 43.4, 44.0
+and 43.8 dB. At each corner's worst seed of the whole mixer the two views
+agree within 0.7 dB, and over all fifteen seeds within 2.3 dB, the largest
+gaps lying where the image is 45 to 60 dB under the wanted tone. Against
+run QS1 of the NOR2 at the same seeds, the whole mixer's worst at
+slow_cold rose from 28.0 to 42.7 dB.
 
 12.6 Crossings
 ~~~~~~~~~~~~~~
 
-Runs QX1 and QX2 held every row of the mode's short benches at the three
-crossings. The crossing margin was 124.9, 272.8 and 119.9 mV at fast_low,
-ss_bcs and ff_wcs (QX2), the differential and common-mode loop margins at least 99.0 and
-77.9 deg, the start-up error at most 8.96 mV (ff_wcs), the offset at most
-6.09 mV over five seeds, and the wanted IF flatness from 3 MHz to 1 MHz
-within 0.21 dB (ff_wcs, -0.21 dB).
+Run QX4 held every row of both modes' short benches at the three
+crossings and the three corners. In the quadrature mode the crossing margin
+was at least 135.5 mV (tt), the differential and common-mode loop margins
+at least 90.7 and 76.5 deg, the start-up error at most 9.59 mV
+(slow_cold) and the held offset at most 7.93 mV over five seeds. julquad's
+rows held as well: LO crossing margin at least 87.1 mV (slow_cold, 89.7 mV
+in run X1 before the quad's LO bars were swapped), IF flatness within
+0.88 dB (ff_wcs), loop margins at least 84.0 and 59.3 deg, start-up error
+at most 9.59 mV and offset at most 5.17 mV over five seeds. The run took 595 s of wall time and 35 CPU-minutes.
 
-12.7 Running offset of the Q path
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+12.7 Running offset
+~~~~~~~~~~~~~~~~~~~
 
-With the LO running and no RF, the Q output sits about 10 mV off zero and
-the I output within 1 mV, without mismatch (iq_current at tt: 9.73 and
-0.24 mV). The replica shows the same as a current of about -1.9 uA into the
-Q pair with no drive, and none with the quad from its schematic, so it
-comes from the drawn quad's coupling to its LO lines. The cause was not
-traced further. The offset row is taken with the LO held, as for julquad,
-so it does not see this, and the current bench prints it.
+Before the quad's LO bars were swapped, the Q output sat 9.73 mV off zero
+with the LO running and no RF at tt, the I output 0.24 mV, and julquad's
+output 2.80 mV, from the drawn quad's unequal couplings of its LO lines to
+its inputs (failure note 7.3). The row iq_running_offset takes the offset
+term that the three-phase fit of iq_conversion solves for, in mV at every
+corner, with no run of its own: at most 0.295 mV (Q path, fast_hot) in run
+Q8, against 25 mV. Over the fifteen seeds of run QS2 it is at most
+10.26 mV (fast_hot, seed 5), with the TIAs' own offsets. The current benches print the offset at tt: -0.272 mV on Q and
+0.002 mV on I (iq_current, Q8), and -0.076 mV for julquad (current, run
+J8 of the datasheet). The leakage benches print the differential LO at the
+Cc nodes: 24 uV at tt for this mode, and 11.8, 23.1 and 8.6 uV at tt,
+slow_cold and fast_hot for julquad (run J8L of the datasheet).
 
-12.8 Run time
-~~~~~~~~~~~~~
+13. Cost of CI
+--------------
 
-Run E6 took 30.2 minutes (1813 s) of wall time on 8 cores, with the
-Python environment, the layouts and their extraction included, and run E5
-29.8 minutes. The two mixers' configurations run side by side with the four
-blocks': julquad's spec check took 1519 s and its faults check 240 s,
-julquad_iq's spec check 1635 s and its fault 53 s. The largest shares in
-E6, as the summed wall time of each bench's runs while both configurations
-share the cores, are these:
+13.1 CPU time and largest shares
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` prints the user and system time of all its children on its
+last lines. Run E7 took 94.4 CPU-minutes (93.4 user, 1.0 system), 5.6
+under the budget of 100, and 17.6 minutes (1054 s) of wall time on 8
+cores, with the Python environment, the layouts and their extraction
+included. The last runs of run QS2 shared two of the cores for its first
+twelve minutes. Before the changes below CI needed about 190 CPU-minutes
+(design review finding R14), and run E6 took 30.2 minutes of wall time.
+``make cost``, which CI calls, sums each bench's runs from
+the configurations' folders; the largest shares of E7 are these.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Configuration
+     - Bench
      - Runs
-     - Summed time (s)
+     - Seconds
      - Longest run (s)
-   * - julquad supply
+     - Share
+     - Seconds from
+   * - julquad_iq
+     - iq_conversion
+     - 3
+     - 1675
+     - 638
+     - 23.6%
+     - CPU
+   * - julquad
+     - supply
      - 15
-     - 7911
-     - 603
-   * - iq_model
+     - 1159
+     - 96
+     - 16.3%
+     - wall
+   * - julquad_iq
+     - iq_model
      - 15
-     - 4117
-     - 315
-   * - iq_conversion
-     - 3
-     - 3019
-     - 1104
-   * - julquad conversion
-     - 3
-     - 1739
-     - 644
-   * - iq_loop
-     - 3
-     - 1496
-     - 546
-   * - iq_tone
+     - 580
+     - 45
+     - 8.2%
+     - CPU
+   * - julquad_iq
+     - iq_tone
      - 1
-     - 859
-     - 859
-   * - julquad model
+     - 561
+     - 561
+     - 7.9%
+     - wall
+   * - julquad, tail mirror fault
+     - model
      - 3
-     - 857
-     - 293
+     - 449
+     - 152
+     - 6.3%
+     - CPU
+   * - julquad
+     - model
+     - 3
+     - 407
+     - 146
+     - 5.7%
+     - CPU
+   * - julquad_iq
+     - quarter_crossing
+     - 3
+     - 319
+     - 110
+     - 4.5%
+     - wall
+   * - julquad
+     - tone
+     - 1
+     - 315
+     - 315
+     - 4.4%
+     - wall
 
-The run sits at the 30 minute aim. Two changes would bring it under with
-room. The loop bench of the mode simulates its admittance replica beside
-the whole held mixer, three transients of about three minutes each, where
-the conversion bench runs the same replica in a deck of its own in 120 s
-at tt, and taking the matrix the same way would save most of iq_loop's
-1496 s. The model's RF-side deck waits 60 ns for the AC-coupled gates and
-the transconductor to settle before its RF steps, most of each run, and a
-gate bias that starts the gates at their running level would shorten it.
+The seconds are the summed ngspice CPU of a command bench's runs, where
+its runs record it, and otherwise each run's wall time from its command
+line to its last file, while the configurations share the cores. The 27
+benches and fault runs sum to 7095 s. The quadrature three-phase is the
+largest share, since its record stayed whole (section 13.2).
+
+13.2 Records side by side
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each change that made a bench cheaper was kept only where its figures
+stayed with those of the bench that it replaced, on the same design.
+
+- julquad's supply bench took its conversion gain from a whole three-phase
+  run at each of its fifteen runs; it now takes it from the clamped
+  short-circuit current of the RF side times the held transimpedance. The
+  conversion and model benches take the gain from a settling fit over
+  steps 60 ns apart instead of whole 170 ns windows, and the replicas of
+  the running quad run in decks of their own. Run B1 ran the conversion,
+  model and supply benches of commit eac1a49, before these changes, on the
+  design of E7 (the quad drawing of commit 178a7de), and E7 the new ones.
+- The quadrature model's RF-side deck runs the RF side alone into clamps,
+  with its RF steps 60 ns after the LO, where each gate's LO-period mean is
+  within 0.1 mV of its final value (largest estimate 0.074 mV in run Q8).
+  Run QM4 ran the earlier deck, the whole mixer with clamped TIA inputs,
+  at the same commit as the pulse generator of Q8.
+- The quadrature three-phase kept its whole record: shorter records moved
+  the nominal image rejection under 62 dB at slow_cold (failure note 5.8).
+- The quadrature loop bench runs its replica of the running admittance in
+  a deck of its own, as the conversion bench does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner, seed
+     - Before (B1)
+     - After (E7)
+     - Difference
+   * - Supply rejection at 1 MHz (dB)
+     - tt, 1
+     - 90.42
+     - 90.38
+     - -0.04
+   * -
+     - tt, 2
+     - 81.85
+     - 81.81
+     - -0.03
+   * -
+     - tt, 3
+     - 74.73
+     - 74.68
+     - -0.05
+   * -
+     - tt, 4
+     - 70.98
+     - 70.95
+     - -0.03
+   * -
+     - tt, 5
+     - 79.21
+     - 79.23
+     - +0.01
+   * -
+     - slow_cold, 1
+     - 80.16
+     - 80.12
+     - -0.05
+   * -
+     - slow_cold, 2
+     - 73.98
+     - 73.90
+     - -0.08
+   * -
+     - slow_cold, 3
+     - 67.82
+     - 67.74
+     - -0.08
+   * -
+     - slow_cold, 4
+     - 64.31
+     - 64.26
+     - -0.05
+   * -
+     - slow_cold, 5
+     - 71.32
+     - 71.27
+     - -0.05
+   * -
+     - fast_hot, 1
+     - 96.28
+     - 96.29
+     - +0.01
+   * -
+     - fast_hot, 2
+     - 85.17
+     - 85.22
+     - +0.05
+   * -
+     - fast_hot, 3
+     - 75.88
+     - 75.93
+     - +0.04
+   * -
+     - fast_hot, 4
+     - 71.98
+     - 71.99
+     - +0.01
+   * -
+     - fast_hot, 5
+     - 80.85
+     - 81.00
+     - +0.15
+   * - Conversion gain at 3 MHz (dB)
+     - tt
+     - 25.082
+     - 25.088
+     - +0.006
+   * -
+     - slow_cold
+     - 25.716
+     - 25.756
+     - +0.040
+   * -
+     - fast_hot
+     - 23.400
+     - 23.418
+     - +0.018
+   * - Model against transistors (dB)
+     - tt
+     - 0.155
+     - 0.161
+     - +0.006
+   * -
+     - slow_cold
+     - 0.289
+     - 0.329
+     - +0.040
+   * -
+     - fast_hot
+     - 0.078
+     - 0.095
+     - +0.018
+
+Every supply seed stays within 0.15 dB of its earlier figure, the
+conversion gain within 0.04 dB and the model's agreement within 0.04 dB.
+The quadrature model's image rejection from the RF side alone (Q8) against
+the earlier deck (QM4) at the same seeds, and without mismatch (QM4 and
+QM5), in dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - tt, QM4
+     - tt, Q8
+     - slow_cold, QM4
+     - slow_cold, Q8
+     - fast_hot, QM4
+     - fast_hot, Q8
+   * - 1
+     - 46.83
+     - 46.85
+     - 43.31
+     - 43.35
+     - 49.32
+     - 49.33
+   * - 2
+     - 44.00
+     - 44.01
+     - 46.60
+     - 46.67
+     - 43.84
+     - 43.85
+   * - 3
+     - 53.45
+     - 53.50
+     - 49.62
+     - 49.63
+     - 49.75
+     - 49.74
+   * - 4
+     - 56.24
+     - 56.32
+     - 45.58
+     - 45.54
+     - 64.70
+     - 64.91
+   * - 5
+     - 55.13
+     - 55.09
+     - 43.47
+     - 43.45
+     - 51.17
+     - 51.11
+   * - nominal
+     - 95.7
+     - 108.6
+     - 83.1
+     - 90.7
+     - 92.9
+     - 100.1
+
+Every seed stays within 0.21 dB, and the nominal stays above 83 dB at every
+corner.

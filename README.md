@@ -41,7 +41,7 @@ The datasheet, `doc/datasheet.rst`, gives every row of the specification on the 
 
 The input noise misses its stretch limit at fast_hot, where the LO overlap lowers the running quad's resistance and raises the op-amp's noise gain. A stretch row gates nothing, so the sign-off passes, and the miss stands in `signoff/pending`, which CI prints, with the three attempts of the design failure notes (section 8). The whole-mixer two-tone of `make two-tone` (run T1 of the verification runs) gives a worst intercept of -4.11 dBm at fast_hot, within 1.35 dB of the model at tt and fast_hot and 2.16 dB above it at slow_cold, where the model's in-phase sum of the RF side's and the TIA's terms is the lower bound (`doc/verification.rst`, section 11).
 
-Run E7, `.ci/run` on a clean clone of commit @E7COMMIT@ with an empty HOME, repeated every figure of this table and ended in SIGNOFF PASS for `julquad` and the four drawn blocks and in @E7IQ@ for `julquad_iq`. It took @E7WALL@ minutes of wall time on 8 cores and @E7CPU@ CPU-minutes, against a budget of 100; section 13 of `doc/verification.rst` gives the largest shares.
+Run E7, `.ci/run` on a clean clone of commit 8141bf6 with an empty HOME, repeated every figure of this table and ended in SIGNOFF PASS for `julquad` and the four drawn blocks and in SIGNOFF PASS for `julquad_iq`. It took 17.6 minutes of wall time on 8 cores and 94.4 CPU-minutes, against a budget of 100; section 13 of `doc/verification.rst` gives the largest shares.
 
 The documents under `doc/` hold the datasheet, the design review's findings, the design failures met and the verification runs.
 
@@ -98,7 +98,7 @@ make sim
 | `make two-tone` | whole-mixer two-tone at the three corners and two levels, about 20 minutes |
 | `make iq-sim` | quadrature conversion bench at tt |
 | `make quarter-crossing` | quadrature LO bench at tt (crossing of adjacent phases under switch turn-on, gap) |
-| `make iq-seeds` | quadrature three-phase of the whole mixer at 5 seeds and three corners, about @QS2WALL@ minutes on 8 cores |
+| `make iq-seeds` | quadrature three-phase of the whole mixer at 5 seeds and three corners, about half an hour on 8 cores and 165 CPU-minutes (run QS2) |
 | `make iq-mismatch` | I/Q path matching over 30 seeds at tt and slow_cold with each block group's share, and the LO crossing over 30 seeds at the two fast corners, about 65 minutes and 230 CPU-minutes with `MISMATCH_JOBS=4` |
 | `make crossings` | each block's shortest bench of both modes at the crossings of the specification's ranges |
 | `make rules` | LU.b and the wide-metal spacings on every drawn block |
@@ -151,7 +151,7 @@ The ports are those of `julquad` with two LO pairs and two IF pairs.
 | ibias | in | about 0.57 V | 20 uA from a source at vdd |
 | vdd, vss | supply | 1.08 to 1.32 V | |
 
-The rows of this mode are the project's own, in `signoff/julquad_iq.toml` of kind models. The table gives each at the three corners from run Q8, `signoff run signoff/julquad_iq.toml` of commit 5d2b96b, which met all 14 rows, and the whole mixer's seeds from run QS2 (`make iq-seeds`). Run E7, CI on a clean clone, ended in @E7IQ@ for this mode with the same figures. The configured view simulates the quad, op-amp and CMFB from their merged extraction and the transconductor, bias block and pulse generators from their schematics, which signoff labels as the schematic.
+The rows of this mode are the project's own, in `signoff/julquad_iq.toml` of kind models. The table gives each at the three corners from run Q8, `signoff run signoff/julquad_iq.toml` of commit 5d2b96b, which met all 14 rows, and the whole mixer's seeds from run QS2 (`make iq-seeds`). Run E7, CI on a clean clone, ended in SIGNOFF PASS for this mode with the same figures. The configured view simulates the quad, op-amp and CMFB from their merged extraction and the transconductor, bias block and pulse generators from their schematics, which signoff labels as the schematic.
 
 | Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|
@@ -159,7 +159,7 @@ The rows of this mode are the project's own, in `signoff/julquad_iq.toml` of kin
 | Gain of the Q path at 3 MHz (dB) | at least 18 | 23.19 | 23.27 | 22.32 | iq_conversion |
 | Image rejection, nominal (dB) | at least 30 | 75.8 | 68.3 | 87.1 | iq_conversion |
 | Image rejection, model, worst of 5 seeds (dB) | at least 30 | 44.0 | 43.4 | 43.8 | iq_model |
-| Image rejection, whole mixer, worst of the same seeds (dB) | printed | @QS2TT@ | @QS2SC@ | @QS2FH@ | make iq-seeds |
+| Image rejection, whole mixer, worst of the same seeds (dB) | printed | 43.9 | 42.7 | 44.2 | make iq-seeds |
 | 2.403 GHz tone to +3 MHz, lower path (dB) | at least 18 | 23.19 | not run | not run | iq_tone |
 | Same tone at -3 MHz under +3 MHz (dB) | at least 30 | 93.5 | not run | not run | iq_tone |
 | LO phases crossing under switch turn-on (mV) | at least 50 | 135.5 | 189.5 | 136.8 | quarter_crossing |
