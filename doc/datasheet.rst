@@ -359,6 +359,9 @@ The runs are these:
   less CPU (verification runs, section 13);
 - J8L, ``signoff sim signoff/julquad.toml leakage`` of commit a409db2, the
   leakage bench of J8 with the LO at the Cc nodes printed beside it;
+- E7, ``.ci/run`` on a clean clone of commit 8141bf6 with an empty HOME,
+  which repeated every figure of J8 and J8L and ended in SIGNOFF PASS for
+  both modes and the four drawn blocks;
 - E3, ``.ci/run`` on a clean clone of commit b03ff24 with an empty HOME,
   the sign-off before the quad's LO bars were swapped, from which
   sections 5 and 6 take their curves and fitted values;
@@ -527,25 +530,31 @@ their own sign-off configurations. The table gives their size.
      - Size (um)
      - MOS in the schematic
      - MOS extracted, merged
+     - LO to in_p, in_n (fF)
    * - quad
      - 20.8 x 8.2
      - 4
      - 4
+     - lo_p 1.623, 1.635; lo_n 1.641, 1.626
    * - lo_buffer
      - 14.9 x 9.5
      - 6
      - 6
+     - no RF input
    * - tia_opamp
      - 156.5 x 164.9
      - 13
      - 17
+     - no LO input
    * - cmfb
      - 68.0 x 57.4
      - 11
      - 13
+     - no LO input
 
 The quad's two rows swap their LO bars, so each LO line runs beside both
-RF inputs. Its extraction (``make all`` at commit a409db2) couples lo_p to
+RF inputs. Its extraction (``make all`` at commit a409db2, and the same in run E7)
+couples lo_p to
 in_p by 1.623 fF and to in_n by 1.635 fF, and lo_n to in_p by 1.641 fF and
 to in_n by 1.626 fF, so the LO reaches the Cc nodes almost purely as common
 mode. The differential LO left there is 12 uV at tt, 23 uV at slow_cold

@@ -61,14 +61,14 @@ The top level `julquad` in `spice/julquad.spice` has these ports.
 
 The quad, both LO buffers, the TIA op-amp and the CMFB are drawn by one Magic Tcl script each under `layout/`, with the kit's device generators placed and wired by coordinates. Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with zero DRC errors, an LVS match and one row on the block alone, all met in run E7. The table gives their size and device counts. Magic extracts one transistor per finger. The mixer is simulated from the project's merge of that netlist (`julquad/merge.py`), which keeps each finger's width and junctions and counts each group of shorted dummies as a device.
 
-| Block | Size (um) | Schematic MOS | Magic MOS | Merged MOS | Own row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|---|---|---|---|
-| quad | 20.8 x 8.2 | 4 | 64 | 4 | switch Ron (ohm) | at most 100 | 40.4 | 83.2 | 29.4 |
-| lo_buffer | 14.9 x 9.5 | 6 | 28 | 6 | crossing above switch turn-on (mV) | at least 50 | 235.8 | 88.8 | 434.3 |
-| tia_opamp | 156.5 x 164.9 | 13 | 265 | 17 | open-loop DC gain with its load (dB) | at least 40 | 48.5 | 49.3 | 46.7 |
-| cmfb | 68.0 x 57.4 | 11 | 92 | 13 | pull-up current per volt of input common mode (mS) | at least 3.2 | 8.47 | 8.82 | 7.99 |
+| Block | Size (um) | Schematic MOS | Magic MOS | Merged MOS | LO to in_p, in_n (fF) | Own row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|---|---|---|---|
+| quad | 20.8 x 8.2 | 4 | 64 | 4 | lo_p 1.623, 1.635; lo_n 1.641, 1.626 | switch Ron (ohm) | at most 100 | 40.4 | 83.2 | 29.4 |
+| lo_buffer | 14.9 x 9.5 | 6 | 28 | 6 | no RF input | crossing above switch turn-on (mV) | at least 50 | 235.8 | 88.8 | 434.3 |
+| tia_opamp | 156.5 x 164.9 | 13 | 265 | 17 | no LO input | open-loop DC gain with its load (dB) | at least 40 | 48.5 | 49.3 | 46.7 |
+| cmfb | 68.0 x 57.4 | 11 | 92 | 13 | no LO input | pull-up current per volt of input common mode (mS) | at least 3.2 | 8.47 | 8.82 | 7.99 |
 
-The quad's two rows swap their LO bars, so each LO line runs beside both RF inputs. Its extraction couples lo_p to in_p by 1.623 fF and to in_n by 1.635 fF, and lo_n to in_p by 1.641 fF and to in_n by 1.626 fF (`make all` at commit a409db2), so the LO reaches the Cc nodes almost purely as common mode and neither mode mixes it to a running offset of more than 0.3 mV (failure note 7.3).
+The quad's two rows swap their LO bars, so each LO line runs beside both RF inputs. Its extraction couples lo_p to in_p by 1.623 fF and to in_n by 1.635 fF, and lo_n to in_p by 1.641 fF and to in_n by 1.626 fF (`make all` at commit a409db2, and the same in run E7), so the LO reaches the Cc nodes almost purely as common mode and neither mode mixes it to a running offset of more than 0.3 mV (failure note 7.3).
 
 The input pair, the first-stage loads and the sinks of the op-amp, and the sense and reference pairs of the CMFB are common-centroid arrays with dummies at their ends. The quad is two rows of interleaved fingers shifted by two fingers, so the four switches share one centroid, and each LO phase and each output sees the same wiring. The mirrors are interdigitated. Pictures of the blocks are in `doc/layout/`, made by `make pictures` (`layout/snapshot.py`) from the GDS files.
 
