@@ -185,8 +185,7 @@ def input_cm(state, seconds):
 
 
 def rf_side(state, cm, seconds):
-    rf = iq_model.rf_side(state.corner, cm, seconds, top=state.top)
-    return rf, rf.gate_drift
+    return iq_model.rf_side(state.corner, cm, seconds, top=state.top)
 
 
 def tia_pair(state, admittance, seconds):
@@ -209,7 +208,8 @@ def run(corner):
     # No mismatch
     nominal = states["nominal"]
     nominal_cm = input_cm(nominal, seconds["nominal"])
-    nominal_rf, drifts["nominal"] = rf_side(nominal, nominal_cm, seconds["nominal"])
+    nominal_rf = rf_side(nominal, nominal_cm, seconds["nominal"])
+    drifts["nominal"] = nominal_rf.gate_drift
     admittances["nominal"] = nominal_rf.admittance
     results["nominal"] = iq_model.compose(
         nominal_rf.short_circuit, tia_pair(nominal, nominal_rf.admittance, seconds["nominal"]))
@@ -224,7 +224,8 @@ def run(corner):
             nominal.top)
         if on_rf:
             cm = input_cm(tia_state, spent) if on_tia else nominal_cm
-            rf, drifts[name] = rf_side(state, cm, spent)
+            rf = rf_side(state, cm, spent)
+            drifts[name] = rf.gate_drift
         else:
             rf = nominal_rf
         admittances[name] = rf.admittance

@@ -276,7 +276,7 @@ def fake_decks(monkeypatch, drift=0.1e-3):
         calls.append(("rf_side", state.corner.folder.name, frozenset(on)))
         ratio = np.prod([1 + EFFECTS[group][0] for group in on])
         return iq_model.RfCurrents(paths(0.0, ratio), ADMITTANCE * ratio, cm, PIN, 0.0,
-                                  drift), drift
+                                  drift)
 
     def tia_pair(state, admittance, seconds):
         on = groups_on(state)
