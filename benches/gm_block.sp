@@ -11,7 +11,7 @@ vgm_meter vdd vdd_gm       0
 vbias_meter vdd vdd_bias   0
 
 ibias     vdd_bias ibias   20u
-xbias     ibias ib_gm ib_amp_p ib_amp_n ib_cmfb vref vdd_bias 0  bias
+xbias     ibias ib_gm ib_amp_p ib_amp_n ib_cmfb vref vlo vdd_bias 0  bias
 
 * stand-ins for the op-amp and CMFB reference diodes on the other outputs
 xload_ap  ib_amp_p ib_amp_p vdd vdd  sg13_lv_pmos w=8u l=1u ng=1 m=1
@@ -49,7 +49,7 @@ vground_n ground_n 0       0.3
 * ----------------------------------------------------------------------------
 * A second bias cell with every output held by a source, swept below.
 icheck    vdd check_ibias  20u
-xcheck    check_ibias check_gm check_amp_p check_amp_n check_cmfb check_vref vdd 0  bias
+xcheck    check_ibias check_gm check_amp_p check_amp_n check_cmfb check_vref check_vlo vdd 0  bias
 vcheck_gm    check_gm 0    0.5
 vcheck_amp_n check_amp_n 0 0.5
 vcheck_amp_p check_amp_p 0 0.6

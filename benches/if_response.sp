@@ -17,6 +17,7 @@ vrfn   rf_n_src 0 0
 isig   xdut.xrf.cc_n xdut.xrf.cc_p dc 0 ac 1
 rsc    xdut.xrf.cc_p xdut.xrf.cc_n 1e12
 
+.include held_gates.inc
 .include ranges.inc
 .include quad_resistance.inc
 

@@ -1,20 +1,25 @@
 julquad LO buffer crossing bench
 * ============================================================================
-* lo_buffer_crossing.sp  buffered LO crossing against switch turn-on
+* lo_buffer_crossing.sp  buffered LO crossing at the coupled switch gates
 * ============================================================================
 
 .param period = 416.6667p
 .param edge   = 30p
+.param settle = 20n
+.param stop   = {settle + 4*period}
 
-* The quad is not a drawn cell of this configuration, so its schematic
-* netlist is read here.
-.include ../build/xschem/quad.spice
+.csparam settle={settle}
+.csparam stop={stop}
+
+* The quad is not a cell of this configuration, so its extraction with
+* parallel fingers merged is read here. Its wiring adds a linear part to the
+* gate capacitance, which the crossing depends on.
+.include ../build/merged/quad.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and LO
 * ----------------------------------------------------------------------------
 vsupply   vdd 0  {vdd}
-vground   vss 0  0
 
 vlop      lo_p_source 0  pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 vlon      lo_n_source 0  pulse({vdd} 0 0 {edge} {edge} {period/2-edge} {period})
@@ -22,14 +27,24 @@ rlop      lo_p_source lo_p  50
 rlon      lo_n_source lo_n  50
 
 * ----------------------------------------------------------------------------
-* Buffers driving the quad, as in the top level
+* Buffers and their next stage, as in the top level
 * ----------------------------------------------------------------------------
-xlobp     lo_p lo_x vdd vss                   lo_buffer
-xlobn     lo_n lo_d vdd vss                   lo_buffer
-xquad     cc_p cc_n lo_d lo_x vg_p vg_n vss   quad
+xlobp     lo_p drive_x vdd 0                  lo_buffer
+xlobn     lo_n drive_d vdd 0                  lo_buffer
+xcgd      lo_d drive_d  cap_cmim w=14u l=14u m=1
+xcgx      lo_x drive_x  cap_cmim w=14u l=14u m=1
+xrgd      lo_d gate_bias 0  rppd w=1u l=20u b=0 m=1
+xrgx      lo_x gate_bias 0  rppd w=1u l=20u b=0 m=1
+xquad     cc_p cc_n lo_d lo_x vg_p vg_n 0     quad
 
-xwlod     lo_d vss  cparasitic c=30f
-xwlox     lo_x vss  cparasitic c=30f
+xwdrd     drive_d 0  cparasitic c=10f
+xwdrx     drive_x 0  cparasitic c=10f
+xwlod     lo_d 0     cparasitic c=10f
+xwlox     lo_x 0     cparasitic c=10f
+
+* The bench's gate bias stands in for the bias block's replica switch. It is
+* set 100 mV above the switch turn-on voltage below.
+vbias     gate_bias 0  {vdd/2}
 
 * The 10 ohm ties stand in for the TIA virtual grounds and the coupling
 * capacitor nodes, which the CMFB holds at 0.3 V.
@@ -49,7 +64,7 @@ vgate     gate 0     {vdd}
 vdrain    drain 0    0.35
 vsource   source 0   0.3
 vrest     rest 0     0.3
-xreplica  drain rest gate vss source rest vss  quad
+xreplica  drain rest gate 0 source rest 0  quad
 
 .control
 set num_threads=1
@@ -63,22 +78,30 @@ meas dc gate_on when switch_current=criterion
 let turn_on_mv = 1000*gate_on
 echo "turn_on_mv = $&turn_on_mv"
 set turn_on = "$&turn_on_mv"
+let bias_level = gate_on + 0.1
+alter @vbias[dc] = $&bias_level
 
-* five periods to settle, then four whole periods
+* LO running, settle of ten gate time constants, then four whole periods
 save v(lo_d) v(lo_x)
-tran 1p 3.8n
-meas tran rise1 find v(lo_d) when v(lo_d)=v(lo_x) td=2.083333n rise=1
-meas tran rise2 find v(lo_d) when v(lo_d)=v(lo_x) td=2.083333n rise=2
-meas tran rise3 find v(lo_d) when v(lo_d)=v(lo_x) td=2.083333n rise=3
-meas tran rise4 find v(lo_d) when v(lo_d)=v(lo_x) td=2.083333n rise=4
-meas tran fall1 find v(lo_d) when v(lo_d)=v(lo_x) td=2.083333n fall=1
-meas tran fall2 find v(lo_d) when v(lo_d)=v(lo_x) td=2.083333n fall=2
-meas tran fall3 find v(lo_d) when v(lo_d)=v(lo_x) td=2.083333n fall=3
-meas tran fall4 find v(lo_d) when v(lo_d)=v(lo_x) td=2.083333n fall=4
+tran 1p $&stop 0 1p
+let gate_mean = (v(lo_d) + v(lo_x))/2
+meas tran mean avg gate_mean from=$&settle to=$&stop
+meas tran rise1 find v(lo_d) when v(lo_d)=v(lo_x) td=$&settle rise=1
+meas tran rise2 find v(lo_d) when v(lo_d)=v(lo_x) td=$&settle rise=2
+meas tran rise3 find v(lo_d) when v(lo_d)=v(lo_x) td=$&settle rise=3
+meas tran rise4 find v(lo_d) when v(lo_d)=v(lo_x) td=$&settle rise=4
+meas tran fall1 find v(lo_d) when v(lo_d)=v(lo_x) td=$&settle fall=1
+meas tran fall2 find v(lo_d) when v(lo_d)=v(lo_x) td=$&settle fall=2
+meas tran fall3 find v(lo_d) when v(lo_d)=v(lo_x) td=$&settle fall=3
+meas tran fall4 find v(lo_d) when v(lo_d)=v(lo_x) td=$&settle fall=4
 
 let crossing_mv = 1000*(rise1+rise2+rise3+rise4+fall1+fall2+fall3+fall4)/8
+let gate_mean_mv = 1000*mean
+let crossing_skew_mv = crossing_mv - gate_mean_mv
 let crossing_margin_mv = crossing_mv - $turn_on
 echo "crossing_mv = $&crossing_mv"
+echo "gate_mean_mv = $&gate_mean_mv"
+echo "crossing_skew_mv = $&crossing_skew_mv"
 echo "crossing_margin_mv = $&crossing_margin_mv"
 .endc
 

@@ -22,6 +22,7 @@ vrfn   rf_n_src 0 0
 iinj_p 0 if_p dc 0 ac 0
 iinj_n 0 if_n dc 0 ac 0
 
+.include held_gates.inc
 .include ranges.inc
 
 .control

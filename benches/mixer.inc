@@ -2,7 +2,8 @@
 * mixer.inc  julquad with its bench supply, LO, RF port and IF load
 * ============================================================================
 * The including deck sets flo, lo_run (1 running, 0 held) and lo_phase
-* (1 when lo_p starts high), and drives rf_p_src and rf_n_src.
+* (1 when lo_p starts high), and drives rf_p_src and rf_n_src. A held deck
+* also includes held_gates.inc before its first analysis.
 
 .include ../spice/julquad.spice
 
@@ -20,6 +21,11 @@ vlop   lo_p_src 0 pulse({vdd*lo_phase} {vdd*abs(lo_phase-lo_run)} 0 {tedge} {ted
 vlon   lo_n_src 0 pulse({vdd*(1-lo_phase)} {vdd*abs(1-lo_phase-lo_run)} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
 rlop   lo_p_src lo_p 50
 rlon   lo_n_src lo_n 50
+
+* LO drive instance, for held_gates.inc
+.control
+set held_lo = xdut.xrf.xlo
+.endc
 
 * RF port, 100 ohm differential
 rrfp   rf_p_src rf_p 50

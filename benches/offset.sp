@@ -13,6 +13,7 @@ vrfp   rf_p_src 0 0
 vrfn   rf_n_src 0 0
 
 * LO held with lo_p high
+.include held_gates.inc
 .include ranges.inc
 
 .control
@@ -24,6 +25,7 @@ reset
 .endc
 
 * LO held with lo_n high
+.include held_gates.inc
 .include ranges.inc
 
 .control

@@ -21,10 +21,10 @@
 .csparam q_tedge={tedge}
 
 * replica bias, its TIA and CMFB outputs tied off to the rails
-xqbias   qibias qib_gm vdd 0 vdd qvref vdd 0  bias
+xqbias   qibias qib_gm vdd 0 vdd qvref qvlo vdd 0  bias
 iqbias   vdd qibias 20u
 
-xqrf     qrf_p qrf_n qlo_p qlo_n qvg_p qvg_n qib_gm vdd 0  julquad_rf
+xqrf     qrf_p qrf_n qlo_p qlo_n qvg_p qvg_n qib_gm qvlo vdd 0  julquad_rf
 rqrfp    qrf_p 0 50
 rqrfn    qrf_n 0 50
 

@@ -68,6 +68,7 @@ alterparam clamp = 0
 alterparam kick = 0
 reset
 save v(xdut.vg_p) v(xdut.vg_n) v(if_p) v(if_n) v(xdut.xrf.gm_p) v(xdut.xrf.gm_n) v(xdut.vref)
+save v(xdut.xrf.xlo.drive_d) v(xdut.xrf.xlo.drive_x) v(xdut.vlo)
 tran 10n $&tref 0 50n
 
 let t_late    = 2*tref/3
@@ -91,6 +92,27 @@ if (gm_p_op < 0) | (gm_n_op < 0) | (cm_op < 0) | (drift > 0.1m)
 end
 echo "gm_op_v_p = $&gm_p_op"
 echo "gm_op_v_n = $&gm_n_op"
+
+* Held LO at the switch gates. The reference run leaves the gate returns at
+* vlo, which the transconductor and the common mode do not see through the
+* coupling capacitors. From its end each return's test point is set to its
+* buffer output less vlo, so that in every case the on phase's gates end at
+* vdd and the off phase's at vss. During the ramps the gates follow vlo,
+* offset by those levels.
+let drive_d_op = -1
+let drive_x_op = -1
+let vlo_op = -1
+meas tran drive_d_op find v(xdut.xrf.xlo.drive_d) at=$&tref
+meas tran drive_x_op find v(xdut.xrf.xlo.drive_x) at=$&tref
+meas tran vlo_op find v(xdut.vlo) at=$&tref
+if (drive_d_op < 0) | (drive_x_op < 0) | (vlo_op <= 0)
+  echo "FAIL: the reference run left no gate drive levels"
+  quit 1
+end
+let level = drive_d_op - vlo_op
+set held_level_d = "$&level"
+let level = drive_x_op - vlo_op
+set held_level_x = "$&level"
 
 * Values that outlive this run's plot are kept as variables.
 set gm_p_op = "$&gm_p_op"
@@ -117,8 +139,10 @@ foreach case 1 2 3 4
     alterparam kick = 0.17m
   end
   reset
+  alter @v.xdut.xrf.xlo.vhold_d[dc] = $held_level_d
+  alter @v.xdut.xrf.xlo.vhold_x[dc] = $held_level_x
   save v(xdut.vg_p) v(xdut.vg_n) v(if_p) v(if_n) v(xdut.xrf.gm_p) v(xdut.xrf.gm_n) v(xdut.vref) v(vdd)
-  save v(xdut.xif.xamp.tail)
+  save v(xdut.xif.xamp.tail) v(xdut.xrf.lo_d) v(xdut.xrf.lo_x) v(xdut.xrf.xlo.drive_d) v(xdut.xrf.xlo.drive_x)
   tran 10n $&tcase 0 50n
 
   let in_cm  = (v(xdut.vg_p) + v(xdut.vg_n))/2
@@ -136,6 +160,16 @@ foreach case 1 2 3 4
   meas tran vref_end find v(xdut.vref)     at=$&tcase
   meas tran gm_p_end find v(xdut.xrf.gm_p) at=$&tcase
   meas tran gm_n_end find v(xdut.xrf.gm_n) at=$&tcase
+  let gate_error_d = -1
+  let gate_error_x = -1
+  let gate_offset_d = abs(v(xdut.xrf.lo_d) - v(xdut.xrf.xlo.drive_d))
+  let gate_offset_x = abs(v(xdut.xrf.lo_x) - v(xdut.xrf.xlo.drive_x))
+  meas tran gate_error_d find gate_offset_d at=$&tcase
+  meas tran gate_error_x find gate_offset_x at=$&tcase
+  if (gate_error_d < 0) | (gate_error_x < 0) | (gate_error_d > 1m) | (gate_error_x > 1m)
+    echo "FAIL: case $case ends with the switch gates off the rails"
+    quit 1
+  end
   if (in_end < 0) | (out_end < 0) | (tail_end < 0) | (vref_end < 0) | (gm_p_end < 0) | (gm_n_end < 0)
     echo "FAIL: case $case left no end values"
     quit 1

@@ -74,6 +74,7 @@ itia    xdut.vg_n xdut.vg_p  dc 0 ac 0
 rtia    xdut.vg_p xdut.vg_n  1e12
 rsc     xdut.xrf.cc_p xdut.xrf.cc_n 1e12
 
+.include held_gates.inc
 .include ranges.inc
 
 .control
@@ -94,6 +95,10 @@ alter @vcmp[dc] = $&cm_p
 alter @vcmn[dc] = $&cm_n
 alter rsp = 1e-3
 alter rsn = 1e-3
+
+* gates back on vlo for the running LO
+alter @v.{$held_lo}.vhold_d[dc] = 0
+alter @v.{$held_lo}.vhold_x[dc] = 0
 save i(vmp) i(vmn) v(rf_p) v(rf_n)
 tran 2p $&tstop 0 4p
 let sc_diff = (i(vmp) - i(vmn))/2
@@ -109,6 +114,7 @@ alter @vlop[pulse] = [ $&held_vdd $&held_vdd 0 $&held_tedge $&held_tedge $&held_
 alter @vlon[pulse] = [ 0 0 0 $&held_tedge $&held_tedge $&held_width $&held_tlo ]
 .endc
 
+.include held_gates.inc
 .include quad_resistance.inc
 
 .control

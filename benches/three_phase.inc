@@ -51,7 +51,9 @@ brfn   rf_n_src 0 v = -0.5*rfamp*cos(2*pi*flo*time + order*2.0943951*(min(max((t
 isig   xdut.xrf.cc_n xdut.xrf.cc_p dc 0 ac 1
 rsc    xdut.xrf.cc_p xdut.xrf.cc_n 1e12
 
+.include held_gates.inc
 .include ranges.inc
+.include released_gates.inc
 
 .control
 save v(if_p) v(if_n) v(rf_p) v(rf_n)

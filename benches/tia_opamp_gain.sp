@@ -15,7 +15,7 @@ julquad TIA op-amp open-loop DC gain with its own load
 * ----------------------------------------------------------------------------
 vsupply   vdd 0        {vdd}
 ibias     vdd ibias    20u
-xbias     ibias ib_gm ib_amp_p ib_amp_n ib_cmfb vref vdd 0  bias
+xbias     ibias ib_gm ib_amp_p ib_amp_n ib_cmfb vref vlo vdd 0  bias
 
 * ----------------------------------------------------------------------------
 * Op-amp and common-mode feedback

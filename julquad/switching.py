@@ -64,6 +64,17 @@ def conductance_law(gate, conductance):
     return lambda voltage: np.interp(voltage, gate, floored)
 
 
+def check_sweep_top(gate, lo_d, lo_x):
+    """The gates must stay under the sweep's top, where the law stops rising.
+
+    Below the sweep the switch is off, and the law's floor holds there.
+    """
+    highest = max(np.max(lo_d), np.max(lo_x))
+    if highest > np.max(gate):
+        raise RecordError(f"the gates reach {highest:.3f} V, beyond the sweep's top "
+                          f"of {np.max(gate):.3f} V")
+
+
 # ----------------------------------------------------------------------------
 # Switching function
 # ----------------------------------------------------------------------------
@@ -170,7 +181,9 @@ def fit(folder, points=POINTS):
     time, lo_d, lo_x = record["time"], record["lo_d"], record["lo_x"]
 
     crossing = crossing_voltage(time, lo_d, lo_x, start, periods, f_lo)
-    conductance = conductance_law(*read_sweep(folder / SWEEP))
+    gate, switch_conductance = read_sweep(folder / SWEEP)
+    check_sweep_top(gate, lo_d, lo_x)
+    conductance = conductance_law(gate, switch_conductance)
     samples = switching_function(time, lo_d, lo_x, conductance, f_lo, start, periods, points)
     weights = fourier_weights(samples)
     fundamental = abs(weights[1])

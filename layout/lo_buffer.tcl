@@ -8,8 +8,8 @@
 # stage  pmos_w  pmos_nf  nmos_w  nmos_nf    (finger width in um)
 set stages {
     {1     2.0     2        1.0     2}
-    {2     2.5     4        2.0     4}
-    {3     3.0     12       2.0     4}
+    {2     2.0     4        1.0     4}
+    {3     2.33    6        2.0     4}
 }
 set gate_l      0.13    ;# every device
 set stage_gap   1.3     ;# diffusion to diffusion between stages
@@ -105,8 +105,8 @@ foreach stage $stages {
 # ----------------------------------------------------------------------------
 # Last stage PMOS drains
 # ----------------------------------------------------------------------------
-# Only four of its twelve drain strips meet an NMOS drain, so a Metal3 bus
-# over the PMOS row collects the rest.
+# Only two of its three drain strips meet an NMOS drain, so a Metal3 bus
+# over the PMOS row collects all three.
 
 lassign [lindex $stages end] index pmos_w pmos_nf
 set last_x [lindex $stage_x end]

@@ -189,6 +189,20 @@ def test_gap_with_every_switch_off_fails(tmp_path, gap_edge):
         switching.fit(tmp_path)
 
 
+def test_gates_above_sweep_fail(tmp_path):
+    # AC-coupled gates swing about their bias and can rise above the 1.2 V sweep.
+    write_run(tmp_path, gates=lambda time: (trapezoid(time, 0.0, 0.5) + 0.15,
+                                            trapezoid(time, 0.5, 0.0) + 0.15))
+    with pytest.raises(RecordError, match="beyond the sweep"):
+        switching.fit(tmp_path)
+
+
+def test_gates_below_sweep_pass(tmp_path):
+    write_run(tmp_path, gates=lambda time: (trapezoid(time, 0.0, 0.5) - 0.15,
+                                            trapezoid(time, 0.5, 0.0) - 0.15))
+    assert switching.fit(tmp_path).crossing_v == pytest.approx(0.45, abs=1e-3)
+
+
 def test_held_lo_fails(tmp_path):
     write_run(tmp_path, gates=lambda time: (np.full_like(time, 1.2), np.full_like(time, 1.0)))
     with pytest.raises(RecordError, match="cross"):

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {============================================================
-bias.sch  reference mirrors and 0.3 V reference
+bias.sch  reference mirrors, 0.3 V reference, LO gate bias
 ============================================================} -420 -560 0 0 0.3 0.3 {}
 T {Ports} -420 -440 0 0 0.25 0.25 {}
 T {NMOS reference and sinks} -120 -90 0 0 0.25 0.25 {}
@@ -38,8 +38,9 @@ C {opin.sym} -380 -340 0 0 {name=p3 lab=ib_amp_p}
 C {opin.sym} -380 -310 0 0 {name=p4 lab=ib_amp_n}
 C {opin.sym} -380 -280 0 0 {name=p5 lab=ib_cmfb}
 C {opin.sym} -380 -250 0 0 {name=p6 lab=vref}
-C {iopin.sym} -400 -220 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 -190 0 0 {name=p8 lab=vss}
+C {opin.sym} -380 -220 0 0 {name=p9 lab=vlo}
+C {iopin.sym} -400 -190 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -400 -160 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 -20 0 0 {name=R1
 w=1e-6
 l=19e-6
@@ -266,3 +267,88 @@ m=1
 }
 C {lab_pin.sym} 1870 -130 0 0 {name=l51 lab=vref}
 C {lab_pin.sym} 1870 -70 0 0 {name=l52 lab=vss}
+T {LO gate bias source} 2090 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -250 0 0 {name=M24
+l=2u
+w=16u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=5.44e-12
+ad=3.04e-12
+ps=33.36e-6
+pd=16.76e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 2120 -280 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 2080 -250 0 0 {name=l54 lab=pmos_gate}
+C {lab_pin.sym} 2120 -220 0 1 {name=l55 lab=vlo}
+C {lab_pin.sym} 2120 -250 0 1 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=M30
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34e-12
+ad=0.34e-12
+ps=2.68e-6
+pd=2.68e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 2120 -130 0 1 {name=l57 lab=vlo}
+C {lab_pin.sym} 2080 -100 0 0 {name=l58 lab=vlo}
+C {lab_pin.sym} 2120 -70 0 1 {name=l59 lab=lo_source}
+C {lab_pin.sym} 2120 -100 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/rppd.sym} 2120 50 0 0 {name=R3
+w=1e-6
+l=57e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2120 20 0 0 {name=l61 lab=lo_source}
+C {lab_pin.sym} 2120 80 0 0 {name=l62 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2300 -100 0 0 {name=C1
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2300 -130 0 0 {name=l63 lab=vlo}
+C {lab_pin.sym} 2300 -70 0 0 {name=l64 lab=vss}
+T {replica switch, L 0.13u, its source
+on a copy of the vref leg, so vlo
+follows the TIA common mode and the
+switch threshold with body effect.
+W 1u puts 10 uA about 100 mV above
+the turn-on current density} 1980 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -250 0 0 {name=M25
+l=2u
+w=16u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=5.44e-12
+ad=3.04e-12
+ps=33.36e-6
+pd=16.76e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 2370 -280 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 2330 -250 0 0 {name=l66 lab=pmos_gate}
+C {lab_pin.sym} 2370 -220 0 1 {name=l67 lab=lo_source}
+C {lab_pin.sym} 2370 -250 0 1 {name=l68 lab=vdd}
+T {Half of the source leg's 20 uA
+bypasses the replica. Near vdd at
+slow_cold the replica's own source
+loses current, and the half
+through M25 keeps lo_source near
+vref} 2330 -420 0 0 0.2 0.2 {}
+T {about 1 pF holds vlo while the
+gates settle after the LO starts} 2280 -20 0 0 0.2 0.2 {}

@@ -8,15 +8,14 @@ T {==========================================================
 lo_buffer.sch  three-inverter LO driver for one phase
 ==========================================================} -160 -360 0 0 0.3 0.3 {}
 T {balanced,
-fanout 3 into stage 2} 140 -220 0 0 0.2 0.2 {}
-T {strong pull-down, weak pull-up:
-delays the output fall,
-fanout 2.5 into stage 3} 340 -220 0 0 0.2 0.2 {}
-T {pull-up 36u against pull-down 8u:
-the phases cross 100 mV above
-switch turn-on at slow_cold,
-fanout 2.5 into two switch gates
-and 30 fF of wire} 540 -260 0 0 0.2 0.2 {}
+fanout 2 into stage 2} 140 -220 0 0 0.2 0.2 {}
+T {balanced,
+fanout 1.8 into stage 3} 340 -220 0 0 0.2 0.2 {}
+T {pull-up 14u against pull-down 8u:
+equal rise and fall into the gate
+coupling capacitor, so the gates
+cross at their mean and the bias
+alone sets the crossing} 540 -260 0 0 0.2 0.2 {}
 C {ipin.sym} -120 -40 0 0 {name=p1 lab=in}
 C {opin.sym} -40 -40 0 0 {name=p2 lab=out}
 C {iopin.sym} -40 0 0 0 {name=p3 lab=vdd}
@@ -55,13 +54,13 @@ C {lab_pin.sym} 220 130 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 100 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M4
 l=0.13u
-w=10u
+w=8u
 ng=4
 m=1
-as=2.65e-12
-ad=1.9e-12
-ps=17.12e-6
-pd=11.52e-6
+as=2.12e-12
+ad=1.52e-12
+ps=14.12e-6
+pd=9.52e-6
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -71,13 +70,13 @@ C {lab_pin.sym} 420 -70 0 1 {name=l11 sig_type=std_logic lab=stage2}
 C {lab_pin.sym} 420 -100 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M3
 l=0.13u
-w=8u
+w=4u
 ng=4
 m=1
-as=2.12e-12
-ad=1.52e-12
-ps=14.12e-6
-pd=9.52e-6
+as=1.06e-12
+ad=0.76e-12
+ps=8.12e-6
+pd=5.52e-6
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -87,13 +86,13 @@ C {lab_pin.sym} 420 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 100 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M6
 l=0.13u
-w=36u
-ng=12
+w=13.98u
+ng=6
 m=1
-as=7.74e-12
-ad=6.84e-12
-ps=47.16e-6
-pd=40.56e-6
+as=3.36e-12
+ad=2.66e-12
+ps=21.55e-6
+pd=16.28e-6
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -12,4 +12,5 @@ alter rsc = $&rsc_ohm
 echo "quad_resistance_ohm = $&rsc_ohm"
 .endc
 
+.include ../held_gates.inc
 .include ../if_ratio.inc

@@ -8,6 +8,7 @@
 .param lo_run   = 0
 .param lo_phase = 1
 .include ../mixer.inc
+.include ../held_gates.inc
 
 * RF port idle
 vrfp   rf_p_src 0 0

@@ -35,8 +35,8 @@
 * ----------------------------------------------------------------------------
 * Mixer from its parts, LO held
 * ----------------------------------------------------------------------------
-xbias   ibias ib_gm ib_amp_p ib_amp_n ib_cmfb vref vdd 0  bias
-xrf     rf_p rf_n lo_p lo_n rg_p rg_n ib_gm vdd 0  julquad_rf
+xbias   ibias ib_gm ib_amp_p ib_amp_n ib_cmfb vref vlo vdd 0  bias
+xrf     rf_p rf_n lo_p lo_n rg_p rg_n ib_gm vlo vdd 0  julquad_rf
 xif     vg_p vg_n if_p if_n if_p if_n ib_amp_p ib_amp_n ib_cmfb vref vdd 0  julquad_if
 
 * ammeters between the quad and the TIA inputs
@@ -77,6 +77,11 @@ hsens_p sens_p 0 vmeas_p 1
 hsens_n sens_n 0 vmeas_n 1
 
 .control
+set held_lo = xrf.xlo
+.endc
+.include ../held_gates.inc
+
+.control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
@@ -95,6 +100,7 @@ wrdata rf_side_noise.dat density
 alter rsc = $&rsc_ohm
 alter @vrf[acmag] = 0
 alter @isig[acmag] = 1
+save v(if_p) v(if_n)
 ac dec 20 $&zstart $&zstop
 let z_re = real(v(if_p) - v(if_n))
 let z_im = imag(v(if_p) - v(if_n))
@@ -105,8 +111,9 @@ echo "rf_side_z_stop_hz = $&zstop"
 * ----------------------------------------------------------------------------
 * RF levels at fLO
 * ----------------------------------------------------------------------------
-* reset reloads the netlist, which opens rsc again and clears the save list,
-* so each level saves its own vectors. The level count lives in the const
+* reset reloads the netlist, which opens rsc again, returns the switch gates
+* to vlo and clears the save list, so each level holds the gates and saves
+* its own vectors again. The level count lives in the const
 * plot, which every later plot can see. The source amplitudes stay low
 * because at slow_cold, where the RF side compresses most, the fifth order
 * bends the fit above about 60 mV.
@@ -117,6 +124,8 @@ foreach level 20m 40m 60m
   set label = "$&index"
   alterparam rf_source = $level
   reset
+  alter @v.xrf.xlo.vhold_d[dc] = $held_level_d
+  alter @v.xrf.xlo.vhold_x[dc] = $held_level_x
   save i(vmeas_p) i(vmeas_n) v(rf_p) v(rf_n)
   tran 2p $&tstop 0 4p
   let i_d = (i(vmeas_p) - i(vmeas_n))/2

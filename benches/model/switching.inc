@@ -28,9 +28,9 @@
 * CMFB outputs tied off to the rails.
 vdd      vdd 0 {vdd}
 ibias    vdd ibias 20u
-xbias    ibias ib_gm vdd 0 vdd vref vdd 0  bias
+xbias    ibias ib_gm vdd 0 vdd vref vlo vdd 0  bias
 
-xrf      rf_p rf_n lo_p lo_n vg_p vg_n ib_gm vdd 0  julquad_rf
+xrf      rf_p rf_n lo_p lo_n vg_p vg_n ib_gm vlo vdd 0  julquad_rf
 rrfp     rf_p 0 50
 rrfn     rf_n 0 50
 
@@ -60,8 +60,10 @@ set wr_vecnames
 set numdgt=12
 save v(xrf.lo_d) v(xrf.lo_x) i(vvgp) i(vvgn) i(vswsource)
 
-* switch conductance against gate voltage
-dc vswgate 0 $&sw_vdd 2m
+* Switch conductance against gate voltage. The AC-coupled gates swing about
+* vlo and rise above vdd, so the sweep runs to 1.5 V, the highest voltage
+* the kit allows across the gate.
+dc vswgate 0 1.5 2m
 let switch_conductance = i(vswsource)/sw_vds
 wrdata switching_sweep.dat switch_conductance
 

@@ -37,7 +37,7 @@
 * ----------------------------------------------------------------------------
 vdd      vdd 0       {vdd}
 ibias    vdd ibias   20u
-xbias    ibias ib_gm ib_amp_p ib_amp_n ib_cmfb vref vdd 0  bias
+xbias    ibias ib_gm ib_amp_p ib_amp_n ib_cmfb vref vlo vdd 0  bias
 xif      vg_p vg_n if_p if_n if_p if_n ib_amp_p ib_amp_n ib_cmfb vref vdd 0  julquad_if
 
 * Stands for the kT/C noise of the switched Cc nodes, so it stays noisy
