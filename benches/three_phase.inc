@@ -35,7 +35,9 @@
 * Mixer and RF source
 * ----------------------------------------------------------------------------
 * The LO runs, and lo_p starts high, so the operating point of an AC analysis
-* holds the LO in that phase.
+* holds the LO in that phase once held_gates.inc has put the switch gates on
+* the rails. The TIA's range check sees that held state as well, and the
+* gates return to vlo for the transient.
 .param lo_run   = 1
 .param lo_phase = 1
 .include mixer.inc

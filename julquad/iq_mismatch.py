@@ -34,7 +34,7 @@ GROUPS = {
     "quads":    ("quad",),
     "passives": ("julquad_if",),
     "opamps":   ("tia_opamp", "cmfb"),
-    "rest":     ("transconductor", "bias_iq", "julquad_iq_rf", "julquad_rf"),
+    "rest":     ("transconductor", "bias_iq", "julquad_iq_rf", "julquad_rf", "julquad_lo"),
 }
 GROUP_TITLES = {
     "pulse":    "pulse generators",

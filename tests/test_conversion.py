@@ -80,4 +80,4 @@ def test_replica_deck_places_the_mixer_first():
     # it had beside the mixer only while the mixer comes first.
     lines = [line.split()[1] for line in (conversion.BODIES / "replica.inc").read_text().splitlines()
              if line.startswith(".include")]
-    assert lines == ["../mixer.inc", "../quad_resistance.inc"]
+    assert lines == ["../mixer.inc", "../held_gates.inc", "../quad_resistance.inc"]

@@ -101,9 +101,11 @@ def test_every_device_of_the_top_levels_falls_in_one_group(tmp_path):
     every = {name: switched_off((top.parent / name).read_text())
              for name in ("julquad.spice", "julquad_iq.spice")}
 
-    # Rf, Cf and Cin of julquad_if, and Cc of both RF sides
+    # Rf, Cf and Cin of julquad_if, Cc of both RF sides, and the gate
+    # capacitors and resistors of julquad_lo
     assert sorted(every["julquad.spice"]) == sorted(
-        ["xccp", "xccn", "xrfp", "xrfn", "xcfp", "xcfn", "xcin"])
+        ["xccp", "xccn", "xrfp", "xrfn", "xcfp", "xcfn", "xcin",
+         "xcgd", "xcgx", "xrgd", "xrgx"])
     assert sorted(every["julquad_iq.spice"]) == ["xccn", "xccp"]
     for name, devices in every.items():
         kept = [group for group in iq_mismatch.GROUPS

@@ -89,6 +89,8 @@ set numdgt=12
 * ----------------------------------------------------------------------------
 * Noise of i_p - i_n at fLO to 5 fLO
 * ----------------------------------------------------------------------------
+* The held gates' save list would leave the noise analysis without data.
+save all
 noise v(sens_p, sens_n) vrf lin 5 $&flo $&fnoise
 setplot previous
 let density = onoise_spectrum*onoise_spectrum

@@ -19,7 +19,6 @@
 .csparam sw_periods={sw_periods}
 .csparam sw_stop={sw_stop}
 .csparam sw_vds={sw_vds}
-.csparam sw_vdd={vdd}
 
 * ----------------------------------------------------------------------------
 * RF side with its TIA inputs held
