@@ -13,18 +13,19 @@
 xlobp   lo_p drive_x vdd vss                                lo_buffer
 xlobn   lo_n drive_d vdd vss                                lo_buffer
 
-* Each buffer drives its two switch gates through 0.3 pF, about four times
-* their capacitance, so the gates swing about 0.78 of vdd. The bottom
+* Each buffer drives its two switch gates through 0.22 pF, so the gates
+* swing about 0.7 of vdd. A larger capacitor took the gate top of ss at
+* 1.32 V and -10 C to within 3 mV of the kit's 1.5 V limit. The bottom
 * plates sit on the buffer side.
-xcgd    lo_d drive_d  cap_cmim w=14u l=14u m=1
-xcgx    lo_x drive_x  cap_cmim w=14u l=14u m=1
+xcgd    lo_d drive_d  cap_cmim w=12u l=12u m=1
+xcgx    lo_x drive_x  cap_cmim w=12u l=12u m=1
 
-* 5.3 kohm returns each phase's gates to vlo, the replica switch's level in
+* 6.9 kohm returns each phase's gates to vlo, the replica switch's level in
 * the bias block, so the phases cross at that level. With the capacitor and
 * the gates it settles in 2 ns and sags the gates by 7% over half an LO
 * period.
-xrgd    lo_d hold_d vss  rppd w=1u l=20u b=0 m=1
-xrgx    lo_x hold_x vss  rppd w=1u l=20u b=0 m=1
+xrgd    lo_d hold_d vss  rppd w=1u l=26u b=0 m=1
+xrgx    lo_x hold_x vss  rppd w=1u l=26u b=0 m=1
 
 * Zero-volt test points in the gate returns. A held-LO bench sets them so
 * that the on phase's gates sit at vdd and the off phase's at vss. They are
