@@ -40,6 +40,7 @@ brfn   rf_n_src 0 v = -0.5*rfamp*cos(2*pi*flo*time + order*2.0943951*(min(max((t
 
 .control
 save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) v(rf_p) v(rf_n)
+save v(xdut.xrf.ph0) v(xdut.xrf.ph90) v(xdut.xrf.ph180) v(xdut.xrf.ph270)
 tran 2p $&tstop 0 4p
 let if_i_diff = v(if_i_p) - v(if_i_n)
 let if_q_diff = v(if_q_p) - v(if_q_n)
@@ -48,6 +49,13 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata iq_three_phase.dat if_i_diff if_q_diff rf_diff
+
+* switch gates, for the model's switching functions
+let gate_ph0 = v(xdut.xrf.ph0)
+let gate_ph90 = v(xdut.xrf.ph90)
+let gate_ph180 = v(xdut.xrf.ph180)
+let gate_ph270 = v(xdut.xrf.ph270)
+wrdata iq_gates.dat gate_ph0 gate_ph90 gate_ph180 gate_ph270
 
 let step1 = tinit + tstep
 let step2 = tinit + 2*tstep

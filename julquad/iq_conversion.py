@@ -1,19 +1,25 @@
 # ============================================================================
-# iq_conversion.py  quadrature conversion and image rejection on transistors
+# iq_conversion.py  quadrature conversion on transistors and its model
 # ============================================================================
 
+import math
 import sys
 from pathlib import Path
 
-from julquad import admittance, quadrature
+import numpy as np
+
+from julquad import admittance, iq_blocks, iq_gain, model, quadrature
 from julquad.bench import say
-from julquad.model_bench import Corner, simulate
-from julquad.records import RecordError, read_figures
+from julquad.model_bench import PIN_LEVELS_DBM, Corner, simulate
+from julquad.records import RecordError, dbm_into, read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 BODIES = ROOT / "benches" / "iq"
+MODEL_BODIES = ROOT / "benches" / "model_iq"
+TOP_LEVEL = "julquad_iq.spice"
 F_LO = 2.4e9
 GAIN_IF = 3e6
+NOISE_IF = 1e6
 
 
 def running_admittance(corner):
@@ -22,6 +28,100 @@ def running_admittance(corner):
     entries = read_figures(replica / "run.log", admittance.ENTRIES)
     return entries, {name[:-3]: 1e-3 * value for name, value in entries.items()}
 
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+def admittance_matrix(network):
+    """The replica's entries as Y[drawn pair, driven pair], S."""
+    return np.array([[network["y_ii"], network["y_iq"]], [network["y_qi"], network["y_qq"]]])
+
+
+def model_figures(corner, conversion, settings, network):
+    """The model's figures from its block decks, beside the three-phase run.
+
+    The switch gates come from the three-phase record itself, so the
+    switching functions see the gates of the whole mixer at this corner.
+    """
+    matrix = admittance_matrix(network)
+    if not (matrix[0, 0] > 0 and matrix[1, 1] > 0):
+        raise RecordError("an own term of the running admittance is not positive")
+
+    # switching functions
+    f_lo = settings["three_phase_lo_hz"]
+    gates = iq_blocks.read_gates(conversion, f_lo,
+                                 settings["three_phase_step0_s"] + settings["three_phase_settle_s"],
+                                 int(settings["three_phase_periods"]))
+    sweep = simulate("switch", corner, body=MODEL_BODIES / "switch.inc", top=False)
+    _, weights = iq_blocks.switching_fit(gates, sweep, f_lo)
+
+    # RF side, then the TIA pair at the two-tone levels of the 50% mixer's model
+    held = iq_blocks.read_rf_held(simulate(
+        "rf_held", corner, {"flo": F_LO, "gate_on": gates.high_v, "gate_off": gates.low_v},
+        body=MODEL_BODIES / "rf_held.inc", top=TOP_LEVEL))
+    per_volt = abs(held.a1) * float(np.mean(np.abs(iq_gain.conversion(weights))))
+    drive = {"itone_low": per_volt * model.pin_amplitude(PIN_LEVELS_DBM[0]),
+             "itone_high": per_volt * model.pin_amplitude(PIN_LEVELS_DBM[1])}
+    pair = iq_blocks.read_tia_pair(simulate(
+        "tia", corner, {"flo": F_LO, **network, **drive},
+        body=MODEL_BODIES / "tia.inc", top=TOP_LEVEL), NOISE_IF)
+
+    def transfer(frequency):
+        for point, value in pair.transfers.items():
+            if math.isclose(point, frequency, rel_tol=1e-6):
+                return value
+        raise RecordError(f"the TIA pair was not run at {frequency:g} Hz")
+
+    outputs = iq_gain.path_outputs(transfer(GAIN_IF), held.a1, weights)
+    gains = iq_gain.gains_db(outputs)
+
+    intercepts = {}
+    for path in iq_gain.PATHS:
+        amplitude, _ = iq_gain.path_intercept(pair.transfers, held.a1, held.a3, weights, path,
+                                              pair.products[path], pair.product_tones[path])
+        intercepts[path] = dbm_into(amplitude, model.SOURCE_OHMS)
+
+    noise_outputs = iq_gain.path_outputs(transfer(NOISE_IF), held.a1, weights)
+    sidebands = iq_gain.sideband_weights(weights, transfer(NOISE_IF))
+    tia_output = [pair.noise_output[path] for path in iq_gain.PATHS]
+    noise_rf, noise_tia = iq_gain.complex_noise(sidebands, held.noise, held.a1, tia_output,
+                                                noise_outputs)
+    path_noise = {path: sum(iq_gain.path_noise(weights, path, held.noise, held.a1,
+                                               pair.noise_output[path], noise_outputs[row]))
+                  for row, path in enumerate(iq_gain.PATHS)}
+    noise_gain = iq_gain.noise_gain(2.0 * pair.resistor_ohm, matrix)
+
+    figures = {
+        "gate_high_v": gates.high_v,
+        "gate_low_v": gates.low_v,
+        "conversion_i": abs(weights["i"][1]) / 2,
+        "conversion_q": abs(weights["q"][1]) / 2,
+        "folding_3_lower": sidebands[3, -1],
+        "folding_5_upper": sidebands[5, 1],
+        "a1_ms": 1e3 * abs(held.a1),
+        "rf_iip3_dbm": dbm_into(held.intercept_v, model.SOURCE_OHMS),
+        "transimpedance_i_kohm": 1e-3 * abs(transfer(GAIN_IF)[0, 0]),
+        "transimpedance_q_kohm": 1e-3 * abs(transfer(GAIN_IF)[1, 1]),
+        "noise_gain_i": noise_gain[0],
+        "noise_gain_q": noise_gain[1],
+        "model_gain_i_db": gains["i"],
+        "model_gain_q_db": gains["q"],
+        "iip3_i_dbm": intercepts["i"],
+        "iip3_q_dbm": intercepts["q"],
+        "iip3_dbm": iq_gain.worst_path(intercepts)[0],
+        "noise_rf_nv": 1e9 * math.sqrt(noise_rf),
+        "noise_tia_nv": 1e9 * math.sqrt(noise_tia),
+        "noise_nv": 1e9 * math.sqrt(noise_rf + noise_tia),
+        "noise_i_path_nv": 1e9 * math.sqrt(path_noise["i"]),
+        "noise_q_path_nv": 1e9 * math.sqrt(path_noise["q"]),
+    }
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
 
 def run(corner):
     entries, network = running_admittance(corner)
@@ -62,6 +162,15 @@ def run(corner):
     say("balance_rejection_db", balance_db)
     say("image_tone_rejection_db", image_tone_db)
     say("image_rejection_db", min(balance_db, image_tone_db))
+
+    figures = model_figures(corner, folder, settings, network)
+    for name, value in figures.items():
+        say(name, value)
+    model_db = {"i": figures["model_gain_i_db"], "q": figures["model_gain_q_db"]}
+    transistors_db = {"i": paths.gain_in_phase_db, "q": paths.gain_quadrature_db}
+    for path in iq_gain.PATHS:
+        say(f"gain_difference_{path}_db", model_db[path] - transistors_db[path])
+    say("gain_error_db", iq_gain.gain_error(model_db, transistors_db)[0])
 
 
 def main(argv=None):

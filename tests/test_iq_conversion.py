@@ -42,6 +42,20 @@ def stand_in(record, matrix, replica_skip=()):
     return simulate
 
 
+@pytest.fixture(autouse=True)
+def model(monkeypatch):
+    """The model's figures, stood in, with each path's gain settable."""
+    gains = {"model_gain_i_db": 23.5, "model_gain_q_db": 23.5}
+
+    def figures(corner, conversion, settings, network):
+        assert (conversion / "run.log").is_file()
+        assert network["y_ii"] > 0
+        return {**gains, "iip3_dbm": 2.0, "noise_nv": 3.0}
+
+    monkeypatch.setattr(iq_conversion, "model_figures", figures)
+    return gains
+
+
 def printed(capsys):
     return {line.split(" = ")[0]: float(line.split(" = ")[1])
             for line in capsys.readouterr().out.splitlines() if " = " in line}
@@ -96,3 +110,23 @@ def test_fails_without_its_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert iq_conversion.main() == 1
     assert "SIGNOFF_CORNER" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("offsets, worst", [((0.3, -0.5), 0.5), ((-0.5, 0.3), 0.5)])
+def test_gain_error_is_the_larger_path(corner, monkeypatch, capsys, model, offsets, worst):
+    monkeypatch.setattr(iq_conversion, "simulate", stand_in(iq_record(15.0, 15.0, 0.8, 0.0), RING))
+    assert iq_conversion.main() == 0
+    transistors = printed(capsys)
+    model["model_gain_i_db"] = transistors["gain_i_db"] + offsets[0]
+    model["model_gain_q_db"] = transistors["gain_q_db"] + offsets[1]
+    assert iq_conversion.main() == 0
+    figures = printed(capsys)
+    assert figures["gain_difference_i_db"] == pytest.approx(offsets[0], abs=1e-4)
+    assert figures["gain_difference_q_db"] == pytest.approx(offsets[1], abs=1e-4)
+    assert figures["gain_error_db"] == pytest.approx(worst, abs=1e-4)
+    assert figures["iip3_dbm"] == 2.0
+
+
+def test_admittance_matrix_follows_the_replica_names():
+    matrix = iq_conversion.admittance_matrix({"y_ii": 1.0, "y_iq": 2.0, "y_qi": 3.0, "y_qq": 4.0})
+    assert matrix.tolist() == [[1.0, 2.0], [3.0, 4.0]]
