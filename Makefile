@@ -116,8 +116,9 @@ two-tone: all setup
 	signoff sim signoff/julquad.toml two_tone
 
 # The quadrature three-phase of the whole mixer at 5 seeds and the three
-# corners beside the nominal runs, 165 CPU-minutes, about half an hour on
-# 8 cores
+# corners beside the nominal runs, about half an hour on 8 cores. It took
+# 165 CPU-minutes before the model's block decks joined the bench, which
+# add about 90 s of CPU to each run.
 iq-seeds: all setup
 	signoff sim signoff/seeds/iq_seeds.toml iq_conversion --out build/seeds
 
