@@ -25,7 +25,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 .SECONDARY:
 
-.PHONY: all setup sim iq-sim test pytest rules signoff cost gm-block lo-crossing quarter-crossing two-tone iq-seeds iq-mismatch crossings pictures curves clean
+.PHONY: all setup sim iq-sim test pytest rules signoff cost gm-block lo-crossing quarter-crossing two-tone compression iq-seeds iq-mismatch crossings pictures curves clean
 
 all: $(NETLISTS) $(LAYOUTS) $(MERGED)
 
@@ -147,6 +147,26 @@ iq-mismatch: all setup
 	grep -E "^row|FAIL" $(MISMATCH_OUT)/quarter_crossing.log; \
 	$(PYTHON) -m julquad.iq_mismatch summary $(MISMATCH_OUT) --configuration $(MISMATCH) || status=1; \
 	exit $$status
+
+# In-band 1 dB compression of one tone at a 3 MHz IF, and the interferer
+# level 3 MHz above a small 1 MHz IF tone at which that tone loses 1 dB,
+# both modes at the three corners. The three corners run side by side, each
+# with COMPRESSION_JOBS levels at a time.
+COMPRESSION_JOBS ?= 2
+COMPRESSION_OUT  ?= build/compression
+
+compression: all setup
+	@mkdir -p $(COMPRESSION_OUT); status=0; \
+	for bench in compression desense iq_compression iq_desense; do \
+	  case $$bench in iq_*) configuration=signoff/julquad_iq.toml ;; *) configuration=signoff/julquad.toml ;; esac; \
+	  start=$$(date +%s); \
+	  COMPRESSION_JOBS=$(COMPRESSION_JOBS) signoff sim $$configuration $$bench -j 3 \
+	    --out $(COMPRESSION_OUT)/$$bench >$(COMPRESSION_OUT)/$$bench.log 2>&1 || status=1; \
+	  echo "$$bench: $$(( $$(date +%s) - start )) s"; \
+	  grep -E "FAIL|compression:" $(COMPRESSION_OUT)/$$bench.log; \
+	  sed -nE "s/^($$bench [a-z_]+):.*(small_signal_gain_db=[^,]*).*(p1db_dbm=[^,]*).*/\1 \2 \3/p" \
+	    $(COMPRESSION_OUT)/$$bench.log; \
+	done; exit $$status
 
 # Each block's shortest bench at the crossings of the specification's
 # ranges, and at the three corners beside them, for both modes

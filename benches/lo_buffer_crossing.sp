@@ -31,10 +31,10 @@ rlon      lo_n_source lo_n  50
 * ----------------------------------------------------------------------------
 xlobp     lo_p drive_x vdd 0                  lo_buffer
 xlobn     lo_n drive_d vdd 0                  lo_buffer
-xcgd      lo_d drive_d  cap_cmim w=14u l=14u m=1
-xcgx      lo_x drive_x  cap_cmim w=14u l=14u m=1
-xrgd      lo_d gate_bias 0  rppd w=1u l=20u b=0 m=1
-xrgx      lo_x gate_bias 0  rppd w=1u l=20u b=0 m=1
+xcgd      lo_d drive_d  cap_cmim w=12u l=12u m=1
+xcgx      lo_x drive_x  cap_cmim w=12u l=12u m=1
+xrgd      lo_d gate_bias 0  rppd w=1u l=26u b=0 m=1
+xrgx      lo_x gate_bias 0  rppd w=1u l=26u b=0 m=1
 xquad     cc_p cc_n lo_d lo_x vg_p vg_n 0     quad
 
 xwdrd     drive_d 0  cparasitic c=10f

@@ -50,6 +50,60 @@ README.
    stuck near vdd at slow_cold, because the weak devices could not swing
    within half an LO period. The early stages keep only moderate skew.
 
+3.3 A crossing fixed against vdd gave fast_hot a long overlap
+   The skewed buffers drove the gates rail to rail and crossed 88.8 mV
+   above the switch turn-on voltage at slow_cold but 434.3 mV above it at
+   fast_hot (the buffer's own row), because turn-on falls from 79% of vdd
+   at slow_cold to 53% at fast_hot. The overlap at fast_hot took the
+   running quad to 360 ohm and the input noise to 5.10 nV/rtHz (section 8).
+   Each buffer now drives its gates through 0.22 pF, and 6.9 kohm returns
+   them to vlo, the level of a replica switch in the bias block whose
+   source copies the vref leg. Balanced buffers cross at the gates' mean,
+   which is vlo, so the phases cross 66 to 127 mV above turn-on at the six
+   corners of the LO bench and the running quad is 800 to 872 ohm at the
+   three sign-off corners.
+
+3.4 Gate bias from the whole copy of the vref leg fell short at slow_cold
+   The first replica, 2 um wide, took the whole 20 uA through its copy of
+   the vref resistor. At slow_cold the feeding PMOS had 147 mV of headroom
+   and lost 8% of its current, so the replica's source sat at 298 mV
+   against a vref of 324 mV and the crossing margin was 46.6 mV. Half the
+   current now passes the replica through a PMOS copy of its own, into a
+   1 um replica, and the margin is 66.0 mV.
+
+3.5 Last-stage skew moved the crossing off the gates' mean
+   With the gates on the replica's bias, a last stage of 18 um PMOS against
+   8 um NMOS crossed 37 to 79 mV above the gates' mean, and 11 um PMOS 31 to
+   47 mV below it, which left margins of -23 to -3 mV. The buffer keeps
+   14 um against 8 um, and its own row now holds the crossing within 40 mV
+   of the gates' mean.
+
+3.6 PMOS fingers of 3.5 um reached the vdd tap row
+   The redrawn last stage with 3.5 um fingers overlapped the tap row, Magic
+   reported CIF errors and LVS read the PMOS as sg13_hv_pmos. The stage is
+   drawn as six fingers of 2.33 um with the Metal3 drain bus kept.
+
+3.7 Buffer bench on the schematic quad
+   The buffer's own bench read skews of 16.0, 11.3 and 37.1 mV at tt,
+   slow_cold and fast_hot with the quad's schematic. The drawn quad's wiring
+   adds linear gate capacitance, and with its merged extraction the skews
+   are 0.4, -1.1 and 22.0 mV. The bench takes the extraction.
+
+3.8 An ideal 0.3 V under the quad hid the bias's own error
+   With the quad's sources on an ideal 0.3 V, the LO bench read a margin of
+   45 mV at ss_bcs, where the real common mode follows vref to 266 mV. The
+   bench now ties the quad and its turn-on replica to the bias block's
+   vref.
+
+3.9 Gate top within 3 mV of the kit's limit
+   With 0.3 pF of coupling the gates swung 0.78 of vdd, and at ss, 1.32 V
+   and -10 C, where vlo is highest, the gate top reached 1497 mV against the
+   1.5 V that the kit's models allow between any two terminals. The
+   coupling is now 0.22 pF, with 6.9 kohm instead of 5.3 kohm to keep the
+   return's time constant, and the same case reads 1461 mV. The crossing
+   margins moved by less than 3 mV and the model's gain by less than
+   0.01 dB.
+
 4. TIA op-amp and CMFB
 ----------------------
 
@@ -140,6 +194,18 @@ README.
    The residue of the start-up is then a path mismatch of a few thousandths
    of a dB, which would move a seed near 30 dB by more than the 0.3 dB that
    the review allows, so the record was kept whole.
+
+5.9 Held gates emptied the noise analysis
+   The model's RF-side deck saves a few nodes for its held-gate check, and
+   the noise analysis that followed then had nothing saved and stopped with
+   "no data saved". The deck now saves every node before its noise
+   analysis.
+
+5.10 A PWL envelope stopped the compression transient
+   The first compression bench stepped the RF level in one transient with a
+   PWL envelope. At the corner of its fourth step ngspice stopped with a
+   time step too small, at tt in both modes. Each level is now a run of its
+   own from the operating point, and the levels share the cores.
 
 6. In-band linearity
 --------------------
@@ -258,6 +324,14 @@ of the model kept. The whole estimate is the model's ``noise_nv``.
    The 25% duty-cycle LO of later work has no overlap. Until then the row
    stands unmet at fast_hot with the design's 5.10 nV/rtHz, and none of the
    attempts was drawn.
+
+8.5 Fix: a crossing that tracks the switch turn-on
+   The gates are AC-coupled, and their bias follows a replica switch (note
+   3.3), so the overlap at fast_hot is as short as at tt. The running quad
+   is 855 ohm at tt, 800 ohm at slow_cold and 872 ohm at fast_hot, and with
+   the op-amp as drawn the estimate is 2.92, 2.89 and 3.16 nV/rtHz
+   (``signoff sim signoff/julquad.toml model`` of commit 4979511). The row
+   is met at every corner.
 
 9. Quadrature LO
 ----------------

@@ -182,3 +182,14 @@ def input_noise(conversion, folding, rf_density, a1, tia_output, transimpedance_
     rf = sum(weights[harmonic] * rf_density[harmonic] for harmonic in (1, 3, 5)) / abs(a1) ** 2
     tia = tia_output / (abs(a1) * conversion * transimpedance_magnitude) ** 2
     return rf, tia
+
+
+def lone_path_noise(rf, tia):
+    """Input noise density (V^2/Hz) of one real path, which folds both sidebands.
+
+    The wanted signal lies in one sideband, so the RF side's share of
+    input_noise counts twice, while the TIA's own noise does not fold.
+    """
+    if not (rf > 0 and tia > 0):
+        raise RecordError("no positive noise density to add")
+    return 2.0 * rf + tia

@@ -219,6 +219,7 @@ def run(corner):
     bench.say("noise_rf_nv", 1e9 * math.sqrt(noise_rf))
     bench.say("noise_tia_nv", 1e9 * math.sqrt(noise_tia))
     bench.say("noise_nv", 1e9 * math.sqrt(noise_rf + noise_tia))
+    bench.say("noise_lone_path_nv", 1e9 * math.sqrt(model.lone_path_noise(noise_rf, noise_tia)))
     bench.say("gain_db", gain_db)
     if transistors_db is not None:
         bench.say("transistor_gain_db", transistors_db)

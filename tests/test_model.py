@@ -144,6 +144,13 @@ def test_noise_folds_with_the_harmonic_weights():
     assert tia == pytest.approx(1e-16 / (a1 * 2 / math.pi * 2000.0) ** 2)
 
 
+def test_lone_path_counts_both_sidebands_of_the_rf_side():
+    assert model.lone_path_noise(1e-18, 2e-18) == pytest.approx(4e-18)
+    assert model.lone_path_noise(2e-18, 1e-18) == pytest.approx(5e-18)
+    with pytest.raises(RecordError):
+        model.lone_path_noise(0.0, 1e-18)
+
+
 def test_noise_without_a_density_fails():
     with pytest.raises(RecordError):
         model.input_noise(2 / math.pi, {3: 1 / 9, 5: 1 / 25}, {1: 1e-24, 3: 1e-24}, 1e-3,
