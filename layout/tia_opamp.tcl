@@ -5,16 +5,16 @@
 # ----------------------------------------------------------------------------
 # Sizes
 # ----------------------------------------------------------------------------
-# Finger width and count of each generated device. NMOS fingers keep the
-# schematic's width. No PMOS finger is wider than 15 um, because the kit's
-# model loses current on wider fingers.
+# Finger width and count of each generated device. Every device has the
+# schematic's finger width and count. No finger is wider than 10 um, the
+# kit's model range, since the model loses current on wider fingers.
 #                  type  w      l     nf
-set unit(input)   {pmos  15     1     4}    ;# input pair unit, 20 per device
-set unit(tail)    {pmos  11     1     11}   ;# each half of Mtail
-set unit(diode)   {pmos  11     1     1}    ;# Mreference, Mtail end dummies
-set unit(pullup)  {pmos  11.25  0.5   24}   ;# Mpullup_p with Mpullup_n
+set unit(input)   {pmos  10     1     4}    ;# input pair unit, 30 per device
+set unit(tail)    {pmos  5.5    1     22}   ;# each half of Mtail
+set unit(diode)   {pmos  5.5    1     1}    ;# Mtail end dummies
+set unit(pullup)  {pmos  5      0.5   54}   ;# Mpullup_p with Mpullup_n
 set unit(sink)    {nmos  4      2     24}   ;# Msink_p, Msink_n, Msink_reference
-set unit(load)    {nmos  5      0.5   8}    ;# Mload_p with Mload_n
+set unit(load)    {nmos  5      2     16}   ;# Mload_p with Mload_n
 set unit(driver)  {nmos  5      0.5   6}    ;# Mdriver_p or Mdriver_n
 
 #                  w      l
@@ -23,16 +23,18 @@ set zero_size     {1      9}                ;# Rzero_p, Rzero_n
 set miller_size   {50     50}               ;# Cmiller_p, Cmiller_n
 
 # Drain strips of the shared diffusions, left to right. P and N are the two
-# halves of a pair, R the sink reference diode. Every group of four
-# pull-up drain strips runs P N N P, so the pull-up count must stay a
-# multiple of eight fingers.
+# halves of a pair, R the sink reference diode. The end strips of the sinks
+# and pull-ups each drain one finger, so P and N take one end each, which
+# gives each pull-up its odd count of 27 fingers.
 set sink_drains   {P N P N P N R P N P N P N}
-set load_drains   {P N N P}
-set pullup_drains [lrepeat [expr {[lindex $unit(pullup) 3] / 8}] P N N P]
+set load_drains   {P N N P P N N P}
+set pullup_drains [list P {*}[lrepeat 6 N N P P] N P N]
 
 # Input pair rows, bottom first. A is Minput_p, B is Minput_n. Each pair of
 # rows holds ten units of each device on one centroid.
 set input_rows {
+    {A B B A A B B A A B}
+    {B A A B B A A B B A}
     {A B B A A B B A A B}
     {B A A B B A A B B A}
     {A B B A A B B A A B}
@@ -62,8 +64,8 @@ set channel(out_n)     {15.9 16.5}
 
 set vdd_rail      {18.0 19.0}
 set y_pmos         20.5
-set y_rows        {38.0 56.4 77.3 95.7}
-set middle_tie    {74.6 75.6}
+set y_rows        {32.5 45.9 61.8 75.2 91.1 104.5}
+set middle_ties   {59.1 88.4}
 
 set trunk(in_p)   {-5.6 -4.8}
 set trunk(in_n)   {-4.0 -3.2}
@@ -203,7 +205,7 @@ proc pin {name layer x1 y1 x2 y2} {
 
 set w_tail     [width_of tail]
 set w_pullup   [width_of pullup]
-set tail_bus   [list [expr {$y_pmos + 2.0}] [expr {$y_pmos + 4.5}]]
+set tail_bus   [list [expr {$y_pmos + 1.5}] [expr {$y_pmos + 4.0}]]
 set ib_p_track [list [expr {$y_pmos + $w_tail + 1.0}] [expr {$y_pmos + $w_tail + 1.6}]]
 
 set x 1.0
@@ -221,16 +223,16 @@ foreach s $strips {
 set tail_first [lindex $strips 0]
 
 set x [expr {[active_right tail $x] + 1.15}]
-set strips [place reference diode $x $y_pmos]
-strip_rail [lindex $strips 0] $y_pmos [hi $vdd_rail]
+set strips [place reference diode $x $y_pmos 2]
+foreach k {0 2} {strip_rail [lindex $strips $k] $y_pmos [hi $vdd_rail]}
 diode [lindex $strips 1] $y_pmos $w_tail
 set reference_x [lindex $strips 0]
 
-set x [expr {[active_right diode $x] + 1.15}]
+set x [expr {[active_right diode $x 2] + 1.15}]
 set strips [place tail_right tail $x $y_pmos]
 set k 0
 foreach s $strips {
-    if {$k % 2} {strip_rail $s $y_pmos [hi $vdd_rail]} else {bus_via $s $tail_bus}
+    if {$k % 2} {bus_via $s $tail_bus} else {strip_rail $s $y_pmos [hi $vdd_rail]}
     incr k
 }
 set tail_last [lindex $strips end]
@@ -250,9 +252,9 @@ foreach s [list [expr {$tail_first + 0.69}] [expr {$reference_x + 0.69}] [expr {
 hband m2 $left [expr {$tail_last + 0.3}] $ib_p_track
 hband m2 [expr {$tail_first - 0.3}] [expr {$tail_last + 0.3}] $tail_bus
 
-# Pull-ups, one diffusion, odd strips drains
-set out_bus(p)  [list [expr {$y_pmos + 1.5}] [expr {$y_pmos + 3.5}]]
-set out_bus(n)  [list [expr {$y_pmos + 5.0}] [expr {$y_pmos + 7.0}]]
+# Pull-ups, one diffusion, even strips drains
+set out_bus(p)  [list [expr {$y_pmos + 0.5}] [expr {$y_pmos + 2.0}]]
+set out_bus(n)  [list [expr {$y_pmos + 2.8}] [expr {$y_pmos + 4.3}]]
 set cmc_track   [list [expr {$y_pmos + $w_pullup + 1.0}] [expr {$y_pmos + $w_pullup + 1.6}]]
 
 set x [expr {$tail_end + 4.5}]
@@ -260,9 +262,9 @@ set strips [place pullups pullup $x $y_pmos]
 set k 0
 foreach s $strips {
     if {$k % 2} {
-        bus_via $s $out_bus([string tolower [lindex $pullup_drains [expr {$k / 2}]]])
-    } else {
         strip_rail $s $y_pmos [hi $vdd_rail]
+    } else {
+        bus_via $s $out_bus([string tolower [lindex $pullup_drains [expr {$k / 2}]]])
     }
     incr k
 }
@@ -270,7 +272,7 @@ set pullup_first [lindex $strips 0]
 set pullup_last  [lindex $strips end]
 set pullup_end   [active_right pullup $x]
 set pullup_nf    [lindex $unit(pullup) 3]
-foreach k [list 1 [expr {$pullup_nf - 3}]] {
+foreach k [list 1 [expr {$pullup_nf / 2}] [expr {$pullup_nf - 3}]] {
     gate_stub [expr {[lindex $strips $k] + [pitch_of pullup] / 2.0}] $y_pmos $w_pullup $cmc_track
 }
 hband m2 [expr {$pullup_first - 0.3}] [expr {$pullup_last + 4.0}] $cmc_track
@@ -286,8 +288,8 @@ rect via1 0.2 [expr {[mid $vdd_rail] - 0.1}] [expr {$vdd_well_right - 0.7}] [exp
 # ----------------------------------------------------------------------------
 # Input pair, tail well
 # ----------------------------------------------------------------------------
-# Four rows of ten units between dummies. Well ties run round the array and
-# between the second and third rows, so every finger is within reach.
+# Six rows of ten units between dummies. Well ties run round the array and
+# between each pair of rows, so every finger is within reach.
 
 set w_input     [width_of input]
 set input_pitch [pitch_of input]
@@ -300,9 +302,9 @@ set gate_net(B)  in_n
 
 set index 0
 foreach row $input_rows y $y_rows {
-    set bus(tail)  [list [expr {$y + 1.5}] [expr {$y + 3.5}]]
-    set bus(mid_p) [list [expr {$y + 5.0}] [expr {$y + 7.0}]]
-    set bus(mid_n) [list [expr {$y + 8.5}] [expr {$y + 10.5}]]
+    set bus(tail)  [list [expr {$y + 1.0}] [expr {$y + 2.8}]]
+    set bus(mid_p) [list [expr {$y + 3.8}] [expr {$y + 5.6}]]
+    set bus(mid_n) [list [expr {$y + 6.6}] [expr {$y + 8.4}]]
     set gate(in_p) [list [expr {$y + $w_input + 1.0}] [expr {$y + $w_input + 1.6}]]
     set gate(in_n) [list [expr {$y + $w_input + 2.1}] [expr {$y + $w_input + 2.7}]]
 
@@ -349,13 +351,14 @@ foreach row $input_rows y $y_rows {
     foreach band $trunk(tail) {cross via2 $band $bus(tail)}
     foreach x [list 0.5 [expr {$ring_right + 0.5}]] {bus_via $x $bus(tail)}
     set last_tail_bus $bus(tail)
+    set last_mid_top  [hi $bus(mid_n)]
     set last_gate_top [hi $gate(in_n)]
     incr index
 }
 
 # Well and tie ring, with the middle tie across
 rect nwell -0.5 [expr {$ring_bottom - 0.5}] $well_right [expr {$ring_top + 1.5}]
-foreach y [list $ring_bottom $ring_top [lo $middle_tie]] {
+foreach y [list $ring_bottom $ring_top {*}$middle_ties] {
     tie nsd nsc 0.0 $y [expr {$ring_right + 1.0}] [expr {$y + 1.0}]
 }
 foreach x [list 0.0 $ring_right] {
@@ -434,7 +437,7 @@ foreach s $load_strips {
 }
 set load_first [lindex $load_strips 0]
 set load_last  [lindex $load_strips end]
-foreach k {1 5} {
+foreach k {1 5 9 13} {
     set g [expr {[lindex $load_strips $k] + [pitch_of load] / 2.0}]
     gate_stub $g $y_nmos $w_load $channel(load_gate)
 }
@@ -494,9 +497,9 @@ foreach band $trunk(tail) {
 }
 
 foreach side {p n} {
-    vband m3 $trunk(mid_$side) [lo $channel(mid_$side)] [expr {[lindex $y_rows end] + 10.5}]
+    vband m3 $trunk(mid_$side) [lo $channel(mid_$side)] $last_mid_top
     cross via2 $trunk(mid_$side) $channel(mid_$side)
-    hband m2 [expr {$pullup_first - 0.3}] [hi $riser(out_$side)] $out_bus($side)
+    hband m2 [expr {$pullup_first - 0.3}] [expr {max($pullup_last + 0.3, [hi $riser(out_$side)])}] $out_bus($side)
     cross via2 $riser(out_$side) $out_bus($side)
 }
 

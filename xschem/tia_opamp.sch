@@ -56,14 +56,14 @@ saturated with 0.3 V across at slow_cold} 460 -440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=Minput_p
 l=1u
 w=1200u
-ng=240
+ng=120
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.295e-10
+as=2.31e-10
 ad=2.28e-10
-ps=0.001302
-pd=0.001291
+ps=0.0012662
+pd=0.0012456
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 -370 0 0 {name=l9 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} 780 -400 0 0 {name=l10 sig_type=std_logic lab=in_p}
@@ -71,18 +71,19 @@ C {lab_pin.sym} 820 -430 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 820 -400 0 0 {name=l12 sig_type=std_logic lab=tail}
 T {gm 4.4 mS at 220 uA, 4.1 mS at fast_hot
 W/L 1200 for weak inversion at L 1u
-n-well at source for inputs at 0.3 V} 860 -440 0 0 0.15 0.15 {}
+n-well at source for inputs at 0.3 V
+10 um fingers, the model's widest} 860 -440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=Minput_n
 l=1u
 w=1200u
-ng=240
+ng=120
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.295e-10
+as=2.31e-10
 ad=2.28e-10
-ps=0.001302
-pd=0.001291
+ps=0.0012662
+pd=0.0012456
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 -370 0 0 {name=l13 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 1180 -400 0 0 {name=l14 sig_type=std_logic lab=in_n}
@@ -91,34 +92,38 @@ C {lab_pin.sym} 1220 -400 0 0 {name=l16 sig_type=std_logic lab=tail}
 T {matched to Minput_p} 1260 -440 0 0 0.15 0.15 {}
 T {First-stage loads, common mode set by Rsense} 0 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=Mload_p
-l=0.5u
-w=20u
-ng=4
+l=2u
+w=40u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.3e-12
-ad=3.8e-12
-ps=3.212e-05
-pd=2.152e-05
+as=9.1e-12
+ad=7.6e-12
+ps=5.364e-05
+pd=4.304e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -90 0 0 {name=l17 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} -20 -60 0 0 {name=l18 sig_type=std_logic lab=load_gate}
 C {lab_pin.sym} 20 -30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -60 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {220 uA at Vgs near 0.45 V
-keeps the input pair saturated} 60 -100 0 0 0.15 0.15 {}
+keeps the input pair saturated
+L 2u for a sixteenth of the flicker noise
+of L 0.5u, W 40u for the same Vgs, so the
+drivers keep their current; W 80u costs
+the CMFB 14 deg at fast_hot} 60 -100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=Mload_n
-l=0.5u
-w=20u
-ng=4
+l=2u
+w=40u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.3e-12
-ad=3.8e-12
-ps=3.212e-05
-pd=2.152e-05
+as=9.1e-12
+ad=7.6e-12
+ps=5.364e-05
+pd=4.304e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -90 0 0 {name=l21 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 380 -60 0 0 {name=l22 sig_type=std_logic lab=load_gate}
