@@ -553,7 +553,11 @@ foreach side {p n} {
     magic::gencell sg13g2::cap_cmim miller_$side w $cap_w l $cap_l wmax 75 lmax 75
 }
 set plate_right [expr {$cap_x + $plate_w}]
-set island [list [expr {$plate_right + 1.2}] [expr {$plate_right + 4.2}]]
+
+# The island stays right of the sense resistors, so the risers of the zero
+# resistors clear the drivers' risers however small the capacitors are.
+set island_left [expr {max($plate_right + 1.2, [hi $riser(load_gate)] + 1.0)}]
+set island [list $island_left [expr {$island_left + 3.0}]]
 
 # Top plate tabs, near the gap between the two capacitors
 set tab(p) [list [expr {$cap_y(p) + $plate_l - 3.3}] [expr {$cap_y(p) + $plate_l - 0.8}]]
