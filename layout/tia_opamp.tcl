@@ -14,13 +14,14 @@ set unit(tail)    {pmos  5.5    1     22}   ;# each half of Mtail
 set unit(diode)   {pmos  5.5    1     1}    ;# Mtail end dummies
 set unit(pullup)  {pmos  5      0.5   54}   ;# Mpullup_p with Mpullup_n
 set unit(sink)    {nmos  4      2     24}   ;# Msink_p, Msink_n, Msink_reference
-set unit(load)    {nmos  5      2     16}   ;# Mload_p with Mload_n
-set unit(driver)  {nmos  5      0.5   6}    ;# Mdriver_p or Mdriver_n
+set unit(load)    {nmos  10     2     16}   ;# Mload_p with Mload_n
+set unit(driver)  {nmos  10     2     12}   ;# Mdriver_p or Mdriver_n
 
 #                  w      l
 set sense_size    {0.5    38}               ;# Rsense_p, Rsense_n
-set zero_size     {1      9}                ;# Rzero_p, Rzero_n
+set zero_size     {1      8}                ;# Rzero_p, Rzero_n
 set miller_size   {50     50}               ;# Cmiller_p, Cmiller_n
+set bypass_size   {18     18}               ;# Cbypass_p, Cbypass_n
 
 # Drain strips of the shared diffusions, left to right. P and N are the two
 # halves of a pair, R the sink reference diode. The end strips of the sinks
@@ -55,17 +56,17 @@ set track(low)    {1.6 2.2}
 set track(high)   {2.7 3.3}
 set y_nmos         4.2
 
-set channel(ib_n)      {10.4 11.0}
-set channel(load_gate) {11.5 12.1}
-set channel(mid_p)     {12.6 13.2}
-set channel(mid_n)     {13.7 14.3}
-set channel(out_p)     {14.8 15.4}
-set channel(out_n)     {15.9 16.5}
+set channel(ib_n)      {15.4 16.0}
+set channel(load_gate) {16.5 17.1}
+set channel(mid_p)     {17.6 18.2}
+set channel(mid_n)     {18.7 19.3}
+set channel(out_p)     {19.8 20.4}
+set channel(out_n)     {20.9 21.5}
 
-set vdd_rail      {18.0 19.0}
-set y_pmos         20.5
-set y_rows        {32.5 45.9 61.8 75.2 91.1 104.5}
-set middle_ties   {59.1 88.4}
+set vdd_rail      {23.0 24.0}
+set y_pmos         25.5
+set y_rows        {37.5 50.9 66.8 80.2 96.1 109.5}
+set middle_ties   {64.1 93.4}
 
 set trunk(in_p)   {-5.6 -4.8}
 set trunk(in_n)   {-4.0 -3.2}
@@ -613,6 +614,57 @@ cross via3 $riser(mid_p) $level
 hband m2 [expr {$zero_x(n) - 0.4}] [hi $riser(mid_n)] $level
 cross via2 $riser(mid_n) $level
 set right_edge [expr {[hi $riser(mid_n)] + 1.0}]
+
+# ----------------------------------------------------------------------------
+# Bypass capacitors across the sense resistors
+# ----------------------------------------------------------------------------
+# Cbypass_p below Cbypass_n, right of the Miller capacitors and above their
+# top plate tabs and the zero resistors, which keeps them clear of the tabs
+# for any Miller size. Bottom plates (metal5) go right to the load_gate
+# riser, top plates leave on TopMetal1 to an island of their own and run in
+# metal4 to the mid risers.
+
+lassign $bypass_size bypass_w bypass_l
+set bypass_plate_w [expr {$bypass_w + 1.2}]
+set bypass_plate_l [expr {$bypass_l + 1.2}]
+set bypass_x [expr {$plate_right + 4.0}]
+set bypass_y(p) [expr {max([hi $tab(n)], $zero_pad(top)) + 3.0}]
+set bypass_y(n) [expr {$bypass_y(p) + $bypass_plate_l + 2.0}]
+foreach side {p n} {
+    box position ${bypass_x}um $bypass_y($side)um
+    magic::gencell sg13g2::cap_cmim bypass_$side w $bypass_w l $bypass_l wmax 75 lmax 75
+}
+set bypass_right  [expr {$bypass_x + $bypass_plate_w}]
+set bypass_island [list [expr {$bypass_right + 1.2}] [expr {$bypass_right + 4.2}]]
+set bypass_via_x  [expr {[hi $bypass_island] - 0.5}]
+
+# load_gate riser taken up past both bottom plate tabs
+set riser_top [expr {$bypass_y(n) + 2.0}]
+vband m3 $riser(load_gate) [hi $top_pad] $riser_top
+foreach side {p n} {
+    set y [expr {$bypass_y($side) + 1.5}]
+    set x [mid $riser(load_gate)]
+    rect m5 [expr {$bypass_right - 0.3}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rect m4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    cut via3 $x $y
+    cut via4 $x $y
+}
+
+# Top plates to mid_p and mid_n
+foreach side {p n} {
+    set y1 [expr {$bypass_y($side) + $bypass_plate_l - 3.3}]
+    set y2 [expr {$bypass_y($side) + $bypass_plate_l - 0.8}]
+    set y  [expr {($y1 + $y2) / 2.0}]
+    rect m6 [expr {$bypass_right - 2.0}] $y1 [expr {[lo $bypass_island] + 2.1}] $y2
+    rect m5 [lo $bypass_island] [expr {$y1 - 0.2}] [hi $bypass_island] [expr {$y2 + 0.2}]
+    rect via5 [expr {[lo $bypass_island] + 0.32}] [expr {$y1 + 0.32}] [expr {[lo $bypass_island] + 1.78}] [expr {$y2 - 0.32}]
+    rect via4 [expr {$bypass_via_x - 0.2}] [expr {$y1 + 0.3}] [expr {$bypass_via_x + 0.2}] [expr {$y2 - 0.3}]
+    rect m4 [expr {$bypass_via_x - 0.5}] $y1 [expr {$bypass_via_x + 0.5}] $y2
+    set level [list [expr {$y - 0.4}] [expr {$y + 0.4}]]
+    hband m4 [expr {$bypass_via_x - 0.5}] [hi $riser(mid_$side)] $level
+    vband m3 $riser(mid_$side) [expr {$zero_pad(top) + 0.3}] [hi $level]
+    cross via3 $riser(mid_$side) $level
+}
 
 # ----------------------------------------------------------------------------
 # Channel tracks

@@ -93,37 +93,34 @@ T {matched to Minput_p} 1260 -440 0 0 0.15 0.15 {}
 T {First-stage loads, common mode set by Rsense} 0 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=Mload_p
 l=2u
-w=40u
+w=80u
 ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=9.1e-12
-ad=7.6e-12
-ps=5.364e-05
-pd=4.304e-05
+as=1.82e-11
+ad=1.52e-11
+ps=0.00010364
+pd=8.304e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -90 0 0 {name=l17 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} -20 -60 0 0 {name=l18 sig_type=std_logic lab=load_gate}
 C {lab_pin.sym} 20 -30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -60 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {220 uA at Vgs near 0.45 V
+T {220 uA at Vgs near 0.38 V
 keeps the input pair saturated
-L 2u for a sixteenth of the flicker noise
-of L 0.5u, W 40u for the same Vgs, so the
-drivers keep their current; W 80u costs
-the CMFB 14 deg at fast_hot} 60 -100 0 0 0.15 0.15 {}
+L 2u for low flicker noise} 60 -100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=Mload_n
 l=2u
-w=40u
+w=80u
 ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=9.1e-12
-ad=7.6e-12
-ps=5.364e-05
-pd=4.304e-05
+as=1.82e-11
+ad=1.52e-11
+ps=0.00010364
+pd=8.304e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -90 0 0 {name=l21 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 380 -60 0 0 {name=l22 sig_type=std_logic lab=load_gate}
@@ -153,6 +150,26 @@ m=1}
 C {lab_pin.sym} 1200 -90 0 0 {name=l27 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 1200 -30 0 0 {name=l28 sig_type=std_logic lab=load_gate}
 T {matched to Rsense_p} 1260 -100 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -60 0 0 {name=Cbypass_p
+model=cap_cmim
+w=18u
+l=18u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1600 -90 0 0 {name=l65 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} 1600 -30 0 0 {name=l66 sig_type=std_logic lab=load_gate}
+T {0.5 pF, carries load_gate over the
+sense resistors near the CM crossover,
+where the load gates would lag} 1660 -100 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 -60 0 0 {name=Cbypass_n
+model=cap_cmim
+w=18u
+l=18u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2000 -90 0 0 {name=l67 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 2000 -30 0 0 {name=l68 sig_type=std_logic lab=load_gate}
+T {matched to Cbypass_p} 2060 -100 0 0 0.15 0.15 {}
 T {Second stage and Miller compensation} 0 160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=Mpullup_p
 l=0.5u
@@ -190,34 +207,36 @@ C {lab_pin.sym} 420 250 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 280 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {matched to Mpullup_p} 460 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=Mdriver_p
-l=0.5u
-w=30u
-ng=6
+l=2u
+w=120u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=7.4e-12
-ad=5.7e-12
-ps=4.296e-05
-pd=3.228e-05
+as=2.28e-11
+ad=2.58e-11
+ps=0.00012456
+pd=0.00014516
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 250 0 0 {name=l37 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 780 280 0 0 {name=l38 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} 820 310 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 280 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {1.5 of Mload, about 350 uA, so two
-in-band tones swing it by under half} 860 240 0 0 0.15 0.15 {}
+T {1.5 of Mload, about 330 uA, so two
+in-band tones swing it by under half
+L 2u as Mload, so the mirror holds
+over corners} 860 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 280 0 0 {name=Mdriver_n
-l=0.5u
-w=30u
-ng=6
+l=2u
+w=120u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=7.4e-12
-ad=5.7e-12
-ps=4.296e-05
-pd=3.228e-05
+as=2.28e-11
+ad=2.58e-11
+ps=0.00012456
+pd=0.00014516
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 250 0 0 {name=l41 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1180 280 0 0 {name=l42 sig_type=std_logic lab=mid_n}
@@ -226,7 +245,7 @@ C {lab_pin.sym} 1220 280 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {matched to Mdriver_p} 1260 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1600 250 0 0 {name=Rzero_p
 w=1u
-l=9u
+l=8u
 model=rppd
 body=vss
 spiceprefix=X
@@ -234,8 +253,8 @@ b=0
 m=1}
 C {lab_pin.sym} 1600 220 0 0 {name=l45 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} 1600 280 0 0 {name=l46 sig_type=std_logic lab=zero_p}
-T {2.4 kohm, zero in the left half-plane;
-longer costs CMFB phase margin} 1660 210 0 0 0.15 0.15 {}
+T {2.1 kohm, zero in the left half-plane;
+longer costs phase margin at slow_cold} 1660 210 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 400 0 0 {name=Cmiller_p
 model=cap_cmim
 w=50u
@@ -244,11 +263,11 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1600 370 0 0 {name=l47 sig_type=std_logic lab=zero_p}
 C {lab_pin.sym} 1600 430 0 0 {name=l48 sig_type=std_logic lab=out_p}
-T {3.8 pF, loop crossover 25 to 34 MHz
+T {3.8 pF, loop crossover 24 to 43 MHz
 with beta near 0.15 above 12 MHz} 1660 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2000 250 0 0 {name=Rzero_n
 w=1u
-l=9u
+l=8u
 model=rppd
 body=vss
 spiceprefix=X
