@@ -30,6 +30,16 @@ foreach held_index 1 2
   end
   ac dec 40 10k 10meg
 
+  * whole sweep for the datasheet's gain curves
+  let sweep_i_re = real(v(if_i_p) - v(if_i_n))
+  let sweep_i_im = imag(v(if_i_p) - v(if_i_n))
+  let sweep_q_re = real(v(if_q_p) - v(if_q_n))
+  let sweep_q_im = imag(v(if_q_p) - v(if_q_n))
+  set wr_singlescale
+  set wr_vecnames
+  set numdgt=12
+  wrdata iq_held_{$held_drive}.dat sweep_i_re sweep_i_im sweep_q_re sweep_q_im
+
   * A failed meas keeps its old value, so each starts out of range.
   let held_at = vector(3)
   let held_at[0] = 10e3

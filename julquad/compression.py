@@ -37,10 +37,14 @@ class Test:
 
 
 # The single tone is its own wanted tone. For desensitisation a small tone
-# at a 1 MHz IF sits beside an interferer 3 MHz above it.
+# at a 1 MHz IF sits beside an interferer 3 MHz above it. The levels bracket
+# each mode's 1 dB point at tt by 5 to 7 dB either way, and a corner whose
+# point lies outside them fails instead of reading short.
 TESTS = {
-    "compression": Test(3e6, 3e6, None, 1 / 3e6, (-40, -26, -22, -19, -16, -13, -10, -7)),
-    "desense": Test(1e6, 4e6, -45, 1e-6, (-40, -24, -19, -15, -11, -7)),
+    ("compression", "julquad"): Test(3e6, 3e6, None, 1 / 3e6, (-40, -24, -21, -18, -15, -12)),
+    ("desense", "julquad"): Test(1e6, 4e6, -45, 1e-6, (-40, -24, -20, -16, -12)),
+    ("compression", "julquad_iq"): Test(3e6, 3e6, None, 1 / 3e6, (-40, -22, -19, -16, -13, -10)),
+    ("desense", "julquad_iq"): Test(1e6, 4e6, -45, 1e-6, (-40, -22, -18, -14, -10)),
 }
 
 
@@ -129,7 +133,7 @@ def figures(steps):
 
 
 def run(corner, top, name, jobs):
-    test = TESTS[name]
+    test = TESTS[name, top]
 
     def level(index):
         dbm = test.levels[index]
@@ -151,7 +155,7 @@ def run(corner, top, name, jobs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="in-band compression of a julquad mixer")
-    parser.add_argument("test", choices=sorted(TESTS))
+    parser.add_argument("test", choices=sorted({test for test, _ in TESTS}))
     parser.add_argument("--top", choices=sorted(BODIES), default="julquad")
     arguments = parser.parse_args(argv)
     try:
