@@ -25,7 +25,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 .SECONDARY:
 
-.PHONY: all setup sim iq-sim test pytest rules signoff cost gm-block lo-crossing quarter-crossing two-tone compression iq-seeds iq-mismatch crossings pictures curves clean
+.PHONY: all setup sim iq-sim test pytest rules signoff cost gm-block lo-crossing quarter-crossing two-tone compression iq-seeds iq-mismatch crossings pictures curves iq-curves clean
 
 all: $(NETLISTS) $(LAYOUTS) $(MERGED)
 
@@ -92,6 +92,15 @@ curves: setup
 	@test -n "$(RUN)" || { echo "name the run: make curves RUN=NAME"; exit 1; }
 	$(PYTHON) -m julquad.datasheet $(FOLDER) --run $(RUN) --out doc/datasheet
 
+# The quadrature mode's curves and both modes' compression, from a finished
+# run of julquad_iq and a make compression: make iq-curves RUN=E9
+IQ_FOLDER   ?= build/signoff/julquad_iq
+
+iq-curves: setup
+	@test -n "$(RUN)" || { echo "name the run: make iq-curves RUN=NAME"; exit 1; }
+	$(PYTHON) -m julquad.iq_curves $(IQ_FOLDER) --compression $(COMPRESSION_OUT) --run $(RUN) \
+	  --out doc/datasheet
+
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
@@ -150,19 +159,22 @@ iq-mismatch: all setup
 
 # In-band 1 dB compression of one tone at a 3 MHz IF, and the interferer
 # level 3 MHz above a small 1 MHz IF tone at which that tone loses 1 dB,
-# both modes at the three corners. The three corners run side by side, each
-# with COMPRESSION_JOBS levels at a time.
-COMPRESSION_JOBS ?= 2
+# both modes at the three corners. The four benches run side by side, each
+# at its three corners with COMPRESSION_JOBS levels at a time.
+COMPRESSION_JOBS ?= 1
 COMPRESSION_OUT  ?= build/compression
+COMPRESSION      := compression desense iq_compression iq_desense
 
 compression: all setup
-	@mkdir -p $(COMPRESSION_OUT); status=0; \
-	for bench in compression desense iq_compression iq_desense; do \
+	@mkdir -p $(COMPRESSION_OUT); status=0; jobs=""; \
+	for bench in $(COMPRESSION); do \
 	  case $$bench in iq_*) configuration=signoff/julquad_iq.toml ;; *) configuration=signoff/julquad.toml ;; esac; \
-	  start=$$(date +%s); \
 	  COMPRESSION_JOBS=$(COMPRESSION_JOBS) signoff sim $$configuration $$bench -j 3 \
-	    --out $(COMPRESSION_OUT)/$$bench >$(COMPRESSION_OUT)/$$bench.log 2>&1 || status=1; \
-	  echo "$$bench: $$(( $$(date +%s) - start )) s"; \
+	    --out $(COMPRESSION_OUT)/$$bench >$(COMPRESSION_OUT)/$$bench.log 2>&1 & \
+	  jobs="$$jobs $$!"; \
+	done; \
+	for job in $$jobs; do wait $$job || status=1; done; \
+	for bench in $(COMPRESSION); do \
 	  grep -E "FAIL|compression:" $(COMPRESSION_OUT)/$$bench.log; \
 	  sed -nE "s/^($$bench [a-z_]+):.*(small_signal_gain_db=[^,]*).*(p1db_dbm=[^,]*).*/\1 \2 \3/p" \
 	    $(COMPRESSION_OUT)/$$bench.log; \

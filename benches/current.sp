@@ -4,7 +4,7 @@ julquad supply current bench
 * ============================================================================
 
 .param flo      = 2.4e9
-.param tsettle  = 100n
+.param tsettle  = 50n
 .param periods  = 48
 .param tstop    = {tsettle + periods/flo}
 .param lo_run   = 1

@@ -10,8 +10,8 @@
 * deck has flo, tlo and tedge (mixer.inc) and an rsc across the Cc nodes.
 
 .param dvq       = 10m
-.param tq_settle = 20n
-.param tq_stop   = {tq_settle + 48/flo}
+.param tq_settle = 10n
+.param tq_stop   = {tq_settle + 24/flo}
 
 .csparam dvq={dvq}
 .csparam tq_settle={tq_settle}

@@ -21,7 +21,7 @@ julquad supply rejection bench
 * opens settle after the step and spans periods LO periods. The fit averages
 * over one LO period first, so settle must exceed half a period.
 .param rfamp    = 20m
-.param tinit    = 20n
+.param tinit    = 10n
 .param settle   = 0.5n
 .param periods  = 8
 .param tstep    = {settle + periods/flo + 0.25n}

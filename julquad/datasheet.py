@@ -207,9 +207,12 @@ def draw(run_folder, run, out):
                         "nV/rtHz at the pins")
     for corner, fit in fitted.items():
         rf, tia, total = fit.noise_nv(NOISE_IFS)
+        lone = np.sqrt(2 * np.asarray(rf) ** 2 + np.asarray(tia) ** 2)
         axes.plot(NOISE_IFS / 1e6, total, color=COLOURS[corner], label=f"{corner}")
+        axes.plot(NOISE_IFS / 1e6, lone, color=COLOURS[corner], linestyle="-.", linewidth=0.8)
         axes.plot(NOISE_IFS / 1e6, tia, color=COLOURS[corner], linestyle="--", linewidth=0.8)
         axes.plot(NOISE_IFS / 1e6, rf, color=COLOURS[corner], linestyle=":", linewidth=0.8)
+    axes.plot([], [], color="grey", linestyle="-.", label="lone real path")
     axes.plot([], [], color="grey", linestyle="--", label="TIA share")
     axes.plot([], [], color="grey", linestyle=":", label="RF-side share")
     axes.axhline(4, color="black", linestyle=":", linewidth=1)
