@@ -12,13 +12,17 @@ julquad is a 2.4 GHz current-mode receive mixer for the low-IF Bluetooth LE
 radio of a wearable patch chip, in IHP SG13G2 with sg13_lv MOS, rppd
 resistors and cap_cmim capacitors. It converts the differential LNA output
 to a differential IF of 0.5 to 3 MHz with about 25 dB of conversion gain,
-and runs on 1.08 to 1.32 V from -10 to 70 C with 5.2 mA.
+and runs on 1.08 to 1.32 V from -10 to 70 C with 4.8 mA.
 
 A pseudo-differential pair of split-gate CMOS inverters turns the RF voltage
 into a current. Each inverter's NMOS is mirrored from the 20 uA reference
 and its PMOS gate is self-biased from the inverter's own output. MIM
 capacitors (Cc, 3 pF) couple the current into a passive NMOS double-balanced
-quad, which a pair of CMOS inverter buffers switches with a rail-to-rail LO.
+quad, which a pair of CMOS inverter buffers switches. Each buffer drives its
+switch gates through 0.22 pF, and 6.9 kohm returns the gates to the level of
+a replica switch in the bias block, so the two LO phases cross 66 to 125 mV
+above the switch turn-on voltage at every corner, and the phases overlap
+as briefly at fast_hot as at tt.
 The quad commutates the current into the virtual grounds of a fully
 differential two-stage Miller TIA with 2.7 kohm and 5 pF feedback. A
 continuous-time CMFB holds the TIA inputs, and with them the quad, at 0.3 V,
@@ -32,8 +36,9 @@ inputs lift the outputs to about 0.6 V.
                                ╞═══╡ switch quad  ╞═══╡ tia_opamp │
   rf_n ──┤├──[ inverter ]──┤├──┘   └──────────────┘   └───────────┴────── if_n
                                       ▲        ▲          ▲  sinks at the inputs
-  lo_p ──[ lo_buffer ]────────────────┘        │        [cmfb] senses the inputs
-  lo_n ──[ lo_buffer ]─────────────────────────┘
+  lo_p ──[ lo_buffer ]──┤├────────────┘        │        [cmfb] senses the inputs
+  lo_n ──[ lo_buffer ]──┤├─────────────────────┘
+                           gates returned to a replica switch's level
   ibias ──[ bias ]── inverter NMOS, op-amp, sinks, CMFB, 0.3 V reference
 
 2. Ports
@@ -119,14 +124,13 @@ passives, 1.32 V, 70 C).
 4. Performance
 --------------
 
-The table gives each row of the specification on three views at each
-corner. The extracted view simulates the drawn quad, LO buffers, TIA
-op-amp and CMFB from their extraction with parallel fingers merged, and the
-transconductor and bias block from their schematics. The schematic view
-simulates every block from its schematic with estimated wire loads. The
+The table gives each row of the specification at each corner on the views
+that the sign-off judges. The extracted view simulates the drawn quad, LO
+buffers, TIA op-amp and CMFB from their extraction with parallel fingers
+merged, and the transconductor and bias block from their schematics. The
 model view is the Python model of section 6, fitted from block simulations
 of the extracted view at the same corner. Rows over mismatch give the worst
-of five fixed seeds at each corner. The runs are listed after the table.
+of five fixed seeds at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -142,246 +146,163 @@ of five fixed seeds at each corner. The runs are listed after the table.
    * - Conversion gain at a 3 MHz IF (dB)
      - at least 18
      - extracted
-     - 25.09
-     - 25.76
-     - 23.42
-     - J8
-   * -
-     -
-     - schematic
-     - 25.10
-     - 25.81
-     - 23.32
-     - S2
-   * -
-     -
-     - model
-     - 24.93
-     - 25.43
-     - 23.32
-     - J8
-   * -
-     -
-     - model of the schematic
-     - 24.94
-     - 25.53
-     - 23.22
-     - MS1
+     - 25.80
+     - 26.32
+     - 24.92
+     - E10
    * - 2.403 GHz tone to 3 MHz (dB)
      - at least 18
      - extracted
-     - 24.97
+     - 25.70
      - not run
      - not run
-     - J8
-   * -
-     -
-     - schematic
-     - 24.98
-     - not run
-     - not run
-     - S2
+     - E10
    * - IF response, 3 MHz against 1 MHz (dB)
      - within 1.5
      - extracted
-     - -0.58
-     - -0.57
-     - -0.63
-     - J8
-   * -
-     -
-     - schematic
-     - -0.58
-     - -0.55
-     - -0.66
-     - S2
+     - -0.36
+     - -0.52
+     - -0.22
+     - E10
    * - Supply rejection at 1 MHz, worst seed (dB)
      - at least 34
      - extracted
-     - 70.95
-     - 64.26
-     - 71.99
-     - J8
-   * -
-     -
-     - schematic
-     - 70.80
-     - 63.15
-     - 72.17
-     - S2
+     - 91.17
+     - 86.88
+     - 92.05
+     - E10
    * - Differential IF offset, worst seed (mV)
      - at most 25
      - extracted
-     - 4.55
-     - 5.17
-     - 3.90
-     - J8
-   * -
-     -
-     - schematic
-     - 4.39
-     - 4.90
-     - 3.88
-     - S2
+     - 3.64
+     - 4.32
+     - 3.00
+     - E10
    * - TIA loop phase margin (deg)
      - at least 55
      - extracted
-     - 97.55
-     - 88.96
-     - 84.80
-     - J8
-   * -
-     -
-     - schematic
-     - 97.85
-     - 91.00
-     - 84.79
-     - S2
+     - 74.46
+     - 67.03
+     - 64.53
+     - E10
    * - CMFB loop phase margin (deg)
      - at least 50
      - extracted
-     - 65.18
-     - 71.87
-     - 59.28
-     - J8
-   * -
-     -
-     - schematic
-     - 64.49
-     - 71.13
-     - 58.65
-     - S2
+     - 66.46
+     - 71.47
+     - 62.09
+     - E10
    * - Start-up, input common mode against vref (mV)
      - at most 20
      - extracted
-     - 3.41
-     - 9.59
-     - 1.78
-     - J8
-   * -
-     -
-     - schematic
-     - 0.14
-     - 6.60
-     - 5.57
-     - S2
+     - 0.87
+     - 7.89
+     - 5.44
+     - E10
    * - Start-up, transconductor outputs (mV)
      - at most 20
      - extracted
+     - 0.0001
      - 0.0004
      - 0.0002
-     - 0.0004
-     - J8
-   * -
-     -
-     - schematic
-     - 0.0004
-     - 0.0002
-     - 0.0004
-     - S2
+     - E10
    * - Supply current (mA)
      - at most 7
      - extracted
-     - 5.15
+     - 4.79
      - not run
      - not run
-     - J8
-   * -
-     -
-     - schematic
-     - 5.17
-     - not run
-     - not run
-     - S2
+     - E10
    * - In-band IIP3 into 100 ohm (dBm)
      - at least -10
      - model
-     - 1.15
-     - -0.97
-     - -2.82
-     - J8
-   * -
-     -
-     - model of the schematic
-     - 1.19
-     - -0.97
-     - -2.84
-     - MS1
+     - 4.14
+     - -0.31
+     - 3.97
+     - E10
    * - Model less transistors, conversion gain (dB)
      - at most 1 in magnitude
      - model
      - -0.16
-     - -0.33
-     - -0.10
-     - J8
-   * -
-     -
-     - model of the schematic
-     - -0.16
-     - -0.28
-     - -0.09
-     - MS1
+     - -0.68
+     - -0.05
+     - E10
    * - Input noise at a 1 MHz IF, stretch (nV/rtHz)
      - at most 4
      - model
-     - 3.55
+     - 2.69
+     - 2.64
      - 2.92
-     - 5.10 (missed)
-     - J8
-   * -
-     -
-     - model of the schematic
-     - 3.56
-     - 2.85
-     - 5.30 (missed)
-     - MS1
+     - E10
    * - LO leakage at the RF pins, stretch (dBm)
      - at most -60
      - extracted
-     - -121.37
-     - -115.56
-     - -124.11
-     - J8L
+     - -120.63
+     - -120.78
+     - -120.52
+     - E10
    * - LO crossing above switch turn-on, own row (mV)
      - at least 50
      - extracted
-     - 247.6
-     - 87.09
-     - 449.9
-     - J8
+     - 92.38
+     - 66.01
+     - 125.05
+     - E10
+   * - Highest switch gate voltage, own row (mV)
+     - at most 1500
+     - extracted
+     - 1298.4
+     - 1357.7
+     - 1212.3
+     - E10
 
-The runs are these:
+Run E10 is ``.ci/run`` on a clean clone of commit acc596e with an empty
+HOME, whose ``signoff run signoff/julquad.toml`` ended in SIGNOFF PASS. The
+tone row and the supply current are bounded at tt only.
 
-- J8, ``signoff run signoff/julquad.toml`` of commit 5d2b96b, which signs
-  off the extracted view and the model fitted on it (SIGNOFF PASS), with
-  the quad's LO bars swapped between its rows (failure note 7.3 of the
-  project) and the conversion, supply, model and loop benches that take
-  less CPU (verification runs, section 13);
-- J8L, ``signoff sim signoff/julquad.toml leakage`` of commit a409db2, the
-  leakage bench of J8 with the LO at the Cc nodes printed beside it;
-- E7, ``.ci/run`` on a clean clone of commit 8141bf6 with an empty HOME,
-  which repeated every figure of J8 and J8L and ended in SIGNOFF PASS for
-  both modes and the four drawn blocks;
-- E3, ``.ci/run`` on a clean clone of commit b03ff24 with an empty HOME,
-  the sign-off before the quad's LO bars were swapped, from which
-  sections 5 and 6 take their curves and fitted values;
-- S2, ``signoff sim signoff/julquad.toml BENCH --schematic`` for each row's
-  bench, of commit 63f2388, whose circuits are those of E3;
-- MS1, ``signoff sim signoff/julquad.toml model --schematic`` of commit
-  42f3d5b, the model fitted on the schematic view.
+The input noise row counts one sideband at each LO harmonic, as the
+quadrature receiver sees it, whose complex filter removes the image band.
+``julquad`` used alone is a real path and folds both sidebands, which
+doubles the RF side's share. The table gives both figures from the model of
+run E10.
 
-The schematic is exactly symmetric, so its LO leakage reads below -250 dBm
-and is left out. The input noise misses its stretch limit at fast_hot,
-where the LO overlap lowers the running quad's resistance to 360 ohm and
-raises the op-amp's noise gain (section 7). The tone row and the supply
-current are bounded at tt only.
+.. list-table::
+   :header-rows: 1
+
+   * - Input noise at a 1 MHz IF (nV/rtHz)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Quadrature receiver, one sideband a harmonic (the row)
+     - 2.69
+     - 2.64
+     - 2.92
+   * - Lone real path, both sidebands
+     - 3.26
+     - 3.14
+     - 3.54
+   * - RF side's share, one sideband
+     - 1.84
+     - 1.70
+     - 2.00
+   * - TIA's share
+     - 1.97
+     - 2.01
+     - 2.13
+
+The schematic view, in which every block is simulated from its schematic
+with estimated wire loads, was last run on the design before the LO drive
+and the op-amp's first stage changed (runs S2 and MS1 of the verification
+runs), and it is not repeated here.
 
 5. Curves
 ---------
 
 The curves below are made by ``julquad/datasheet.py`` (``make curves``)
-from run E3, from the model fitted at each corner and the
-transistors' conversion gain that the same bench simulates.
+from run E9, from the model fitted at each corner and the
+transistors' conversion gain that the same bench simulates. Run E9 is
+``.ci/run`` on a clean clone of commit 3577507, whose model and conversion
+figures run E10 repeated to within 0.003 dB.
 
 .. figure:: datasheet/gain.png
 
@@ -407,8 +328,9 @@ transistors' conversion gain that the same bench simulates.
 .. figure:: datasheet/noise.png
 
    Input noise against IF, an estimate from .noise with folding from 3 fLO
-   and 5 fLO. Dashed lines are the TIA's share and dotted lines the RF
-   side's.
+   and 5 fLO. Solid lines count one sideband at each harmonic, as the row
+   does, and dash-dot lines both, as for a lone real path. Dashed lines
+   are the TIA's share and dotted lines the RF side's.
 
 The intercept holds for the small-signal range. At -26 dBm a tone the
 outputs clip at every corner, so the whole-mixer two-tone run uses -38 and
@@ -454,7 +376,7 @@ through the whole gain. The running resistance stays noisy in the TIA's
 .noise, because it comes mostly from the LO overlap, whose switches make
 the noise of their mean conductance.
 
-The table gives the fitted values of run E3.
+The table gives the fitted values of run E10, the same as those of E9.
 
 .. list-table::
    :header-rows: 1
@@ -464,57 +386,60 @@ The table gives the fitted values of run E3.
      - slow_cold
      - fast_hot
    * - Conversion factor abs(c1)/2 (2/pi = 0.637)
-     - 0.6325
-     - 0.6332
-     - 0.6307
+     - 0.6353
+     - 0.6331
+     - 0.6359
    * - Folding weights abs(c3/c1)^2, abs(c5/c1)^2
-     - 0.100, 0.029
+     - 0.107, 0.036
      - 0.102, 0.031
-     - 0.096, 0.025
+     - 0.109, 0.038
    * - Running quad resistance (ohm)
-     - 568
-     - 821
-     - 360
+     - 855
+     - 800
+     - 872
    * - abs(a1), current into the TIA per pin volt (mS)
      - 6.17
-     - 5.82
+     - 5.81
      - 6.13
    * - RF side's own intercept (dBm)
-     - 21.1
-     - 5.2
-     - 19.2
+     - 21.2
+     - 5.1
+     - 19.4
    * - TIA's worst output intercept (V)
-     - 9.43
-     - 9.00
-     - 4.99
+     - 14.2
+     - 10.1
+     - 12.7
    * - abs(Z) at 3 MHz (kohm)
-     - 4.53
-     - 5.10
-     - 3.79
+     - 4.89
+     - 5.20
+     - 4.49
    * - Input noise, RF side and TIA (nV/rtHz)
-     - 1.83, 3.01
-     - 1.70, 2.29
-     - 1.98, 4.70
+     - 1.84, 1.97
+     - 1.70, 2.01
+     - 2.00, 2.13
 
 7. Known limits
 ---------------
 
-The input noise estimate is 5.10 nV/rtHz at fast_hot against the stretch
-limit of 4 nV/rtHz. The running quad's resistance there is 360 ohm, which
-puts the op-amp's noise gain near 16, and the first-stage loads' flicker
-noise and the input pair make most of the TIA's share. Longer loads and
-more tail current reached 4.21 nV/rtHz in simulation. A shorter LO overlap
-at fast_hot would meet the limit, which the 25% duty-cycle LO of later work
-brings.
+The intercept is the small-signal one. The single-tone 1 dB compression
+point lies at -18.6 dBm at worst in julquad and -15.2 dBm in the
+quadrature mode, and an interferer 3 MHz above a small tone costs that
+tone 1 dB at -20.2 and -17.0 dBm (section 10). With an LNA gain
+of about 20 dB, the interferer of the radio's selectivity test reaches the
+mixer at about -20 dBm (design review finding R8).
 
-The intercept is the small-signal one. The whole mixer clips at -26 dBm a
-tone at every corner.
+The routes between the drawn cells are not drawn, and estimated loads of
+10 to 20 fF stand in for them. The transconductor, the bias blocks, the
+quadrature mode's pulse generator and the capacitors and resistors of the
+top levels are schematics. The quadrature mode's model hands the charge of
+the gap between its phases on without loss, so it reads the gain 0.43 dB
+high at slow_cold, where no switch is on for 22% of the period.
 
-The quadrature mode's intercept, compression point and noise are not yet
-stated. Its image rejection over mismatch is met at every corner (section
-9), and the rms error of the two paths over 30 seeds is given in the
-verification runs, section 12.5. The routes between the drawn cells are not drawn, and
-estimated loads of 10 to 20 fF stand in for them.
+The whole-mixer two-tone (run T1), the schematic view (runs S2 and MS1),
+the quadrature mode's whole mixer at five seeds (run QS2) and its matching
+over 30 seeds (run MM2) were last run before the LO drive of ``julquad``
+and the op-amp's first stage changed, and were not repeated with them.
+The verification runs list them.
 
 8. Drawn blocks
 ---------------
@@ -537,12 +462,12 @@ their own sign-off configurations. The table gives their size.
      - 4
      - lo_p 1.623, 1.635; lo_n 1.641, 1.626
    * - lo_buffer
-     - 14.9 x 9.5
+     - 11.9 x 9.5
      - 6
      - 6
      - no RF input
    * - tia_opamp
-     - 156.5 x 164.9
+     - 200.7 x 169.9
      - 13
      - 17
      - no LO input
@@ -553,26 +478,35 @@ their own sign-off configurations. The table gives their size.
      - no LO input
 
 The quad's two rows swap their LO bars, so each LO line runs beside both
-RF inputs. Its extraction (``make all`` at commit a409db2, and the same in run E7)
+RF inputs. Its extraction (``make all`` at commit a409db2, and the same in run E10)
 couples lo_p to
 in_p by 1.623 fF and to in_n by 1.635 fF, and lo_n to in_p by 1.641 fF and
 to in_n by 1.626 fF, so the LO reaches the Cc nodes almost purely as common
-mode. The differential LO left there is 12 uV at tt, 23 uV at slow_cold
-and 9 uV at fast_hot (run J8L), and julquad's IF sits 0.076 mV off zero at
-tt with the LO running and no RF (current bench, run J8).
+mode. The differential LO left there is 12.9, 12.6 and 13.0 uV at tt,
+slow_cold and fast_hot (leakage bench, run E10), and julquad's IF sits
+0.113 mV off zero at tt with the LO running and no RF (current bench, run
+E10).
 
 .. figure:: layout/quad.png
 
    Switch quad, two rows of interleaved fingers sharing one centroid.
 
+Every MOS of the op-amp is drawn with fingers of at most 10 um, the range
+in which the kit's models are stated, and its schematic has the same
+fingers: the input pair 120 fingers of 10 um, the tail 44 of 5.5 um, the
+pull-ups 27 of 5 um, the first-stage loads 8 of 10 um, the drivers 12 of
+10 um and the sinks 11 of 4 um. Its schematic also holds four rppd and four
+MIM capacitors, the Miller pair and the bypass pair across the sense
+resistors.
+
 .. figure:: layout/lo_buffer.png
 
-   LO buffer, three inverters.
+   LO buffer, three inverters of equal rise and fall.
 
 .. figure:: layout/tia_opamp.png
 
-   TIA op-amp, common-centroid input pair, loads and sinks, with the Miller
-   capacitors.
+   TIA op-amp, common-centroid input pair in six rows, loads and sinks, with
+   the Miller and bypass capacitors.
 
 .. figure:: layout/cmfb.png
 
@@ -614,8 +548,8 @@ A tone above the LO lands at a positive frequency of I + jQ, so the complex
 filter that follows the mixer passes +0.5 to +3 MHz.
 
 The rows of this mode are the project's own. The table gives each at the
-three corners, from the views that ``signoff/julquad_iq.toml`` simulates:
-the quad, op-amp and CMFB from their merged extraction, and the
+three corners from run E10, from the views that ``signoff/julquad_iq.toml``
+simulates: the quad, op-amp and CMFB from their merged extraction, and the
 transconductor, bias block and pulse generators from their schematics.
 
 .. list-table::
@@ -629,37 +563,52 @@ transconductor, bias block and pulse generators from their schematics.
      - fast_hot
    * - Gain of the I path at 3 MHz (dB)
      - at least 18
-     - 23.19
-     - 23.27
-     - 22.32
+     - 23.38
+     - 23.44
+     - 22.56
    * - Gain of the Q path at 3 MHz (dB)
      - at least 18
-     - 23.19
-     - 23.27
-     - 22.32
+     - 23.38
+     - 23.43
+     - 22.56
+   * - Model less transistors, gain, larger path (dB)
+     - at most 1
+     - 0.08
+     - 0.43
+     - 0.01
+   * - In-band IIP3 of each path, model, lower (dBm)
+     - at least -10
+     - 6.52
+     - 3.85
+     - 6.56
+   * - Input noise at 1 MHz, complex output, model, stretch (nV/rtHz)
+     - at most 4
+     - 2.45
+     - 2.29
+     - 2.68
+   * - Input noise at 1 MHz, one path read alone, model (nV/rtHz)
+     - printed
+     - 2.91
+     - 2.72
+     - 3.20
    * - Image rejection at 3 MHz, nominal (dB)
      - at least 30
-     - 75.8
-     - 68.3
-     - 87.1
+     - 78.7
+     - 70.6
+     - 90.3
    * - Image rejection, model, worst of 5 seeds (dB)
      - at least 30
-     - 44.0
-     - 43.4
-     - 43.8
-   * - Image rejection, transistors, worst of 5 seeds (dB)
-     - printed
-     - 43.9
-     - 42.7
-     - 44.2
+     - 42.6
+     - 38.5
+     - 44.3
    * - 2.403 GHz tone to +3 MHz, lower path (dB)
      - at least 18
-     - 23.19
+     - 23.37
      - not run
      - not run
    * - Same tone at -3 MHz under +3 MHz (dB)
      - at least 30
-     - 93.5
+     - 96.4
      - not run
      - not run
    * - Adjacent LO phases crossing under switch turn-on (mV)
@@ -674,24 +623,24 @@ transconductor, bias block and pulse generators from their schematics.
      - 6.7%
    * - Supply current (mA)
      - at most 9
-     - 7.77
+     - 7.78
      - not run
      - not run
    * - TIA loop phase margin, both TIAs (deg)
      - at least 55
-     - 104.0
-     - 90.7
-     - 100.5
+     - 83.1
+     - 70.4
+     - 81.9
    * - CMFB loop phase margin, both TIAs (deg)
      - at least 50
-     - 81.8
-     - 88.3
-     - 76.5
+     - 84.9
+     - 89.4
+     - 80.5
    * - Start-up, input common mode against vref (mV)
      - at most 20
-     - 3.41
-     - 9.59
-     - 1.78
+     - 0.87
+     - 7.89
+     - 5.45
    * - Start-up, transconductor outputs (mV)
      - at most 20
      - 0.0004
@@ -699,36 +648,125 @@ transconductor, bias block and pulse generators from their schematics.
      - 0.0004
    * - Differential IF offset, LO held, worst seed (mV)
      - at most 25
-     - 6.94
-     - 7.93
-     - 5.92
+     - 5.27
+     - 5.95
+     - 4.61
    * - Differential IF offset, LO running, no RF, larger path (mV)
      - at most 25
-     - 0.23
-     - 0.13
-     - 0.30
-   * - Same, whole mixer, worst of 5 seeds (mV)
-     - printed
-     - 10.08
-     - 9.41
-     - 10.26
+     - 0.24
+     - 0.16
+     - 0.28
    * - LO leakage at the RF pins (dBm), stretch
      - at most -60
-     - -115.2
-     - -114.7
-     - -115.7
+     - -115.4
+     - -114.8
+     - -115.9
 
-The figures come from run Q8, ``signoff run signoff/julquad_iq.toml`` of
-commit 5d2b96b, which met every row and failed only on the pending list,
-which still held the model's image rejection as open (the row has since
-left the list), except the whole mixer's seeds (run
-QS2, ``make iq-seeds``). Both are listed in the verification runs, and run
-E7, CI on a clean clone, gave the same figures. With the LO running and no
-RF, julquad's IF sits 0.076 mV off zero at tt (section 8).
+Every row was met, and ``signoff run signoff/julquad_iq.toml`` of run E10
+ended in SIGNOFF PASS. The LO takes 2.22 mA of the 7.78 mA at tt. The
+whole mixer at five seeds (``make iq-seeds``, run QS2 of the verification
+runs) was last run with the op-amp of run Q8 of the verification runs and
+gave 43.9, 42.7 and 44.2 dB at its worst seed.
+
+The model's noise counts the sidebands that land at +1 MHz of I + jQ, which
+the complex filter after the mixer keeps: fLO + fIF, 3 fLO - fIF and
+5 fLO + fIF, weighted 1, 1/9 and 1/25 by the 25% switching functions. Each
+path's own noise reaches the complex output at half its power, because the
+signal adds from both paths. The row "one path read alone" counts each
+path as a real mixer, as the noise of ``julquad`` is counted in section 4.
 
 With the LO held every gate rests at its bias, so no quad conducts, and the
 held benches drive the TIA inputs with the running RF side in place as its
-2x2 admittance. Over 30 seeds the two paths differ by 1.24% rms in
-complex gain at slow_cold and 0.94% at tt (verification runs, section
-12.5), where the NOR2 pulse generator of the first landing gave 3.12% and
-0.98%.
+2x2 admittance. Over 30 seeds, with the op-amp of run Q8, the two paths
+differ by 1.24% rms in complex gain at slow_cold and 0.94% at tt
+(verification runs, section 12.5), where the NOR2 pulse generator of the
+first landing gave 3.12% and 0.98%.
+
+The curves below are made by ``julquad/iq_curves.py`` (``make iq-curves``)
+from run E9, whose quadrature figures run E10 repeated, and the
+compression curves from run C2.
+
+.. figure:: datasheet/iq_gain.png
+
+   Gain of each path against IF: the three-phase gain of run E9 times the
+   held response of the wanted channel relative to 10 kHz. Points are the
+   rows' gains at 3 MHz. The IF band is shaded.
+
+.. figure:: datasheet/iq_phases.png
+
+   The four LO phases at the quad gates at tt over the last two LO periods
+   of the three-phase record.
+
+.. figure:: datasheet/iq_image.png
+
+   Image rejection of the model at each of the five mismatch seeds at each
+   corner, against the row's 30 dB.
+
+10. Compression
+---------------
+
+A single tone at fLO + 3 MHz is stepped in level, and the gain from the
+pins to each IF output is read over one IF period. A small wanted tone at
+fLO + 1 MHz (-45 dBm) with an interferer at fLO + 4 MHz stepped in level
+gives the desensitisation: the interferer level at which the wanted tone
+loses 1 dB. Each level is a whole-mixer transient of its own on the views
+of sections 4 and 9 (run C2, ``make compression``). The quadrature mode's
+figures are the lower path's.
+
+The table gives the figures of run C2 at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10 10
+
+   * - Figure
+     - julquad, tt
+     - slow_cold
+     - fast_hot
+     - julquad_iq, tt
+     - slow_cold
+     - fast_hot
+   * - Small-signal gain at 3 MHz (dB)
+     - 25.70
+     - 26.18
+     - 24.83
+     - 23.37
+     - 23.45
+     - 22.55
+   * - Single-tone 1 dB compression at the pins (dBm)
+     - -16.9
+     - -18.6
+     - -16.6
+     - -14.6
+     - -15.2
+     - -14.3
+   * - Small-signal gain of the 1 MHz tone (dB)
+     - 26.12
+     - 26.79
+     - 25.10
+     - 23.33
+     - 23.56
+     - 22.40
+   * - Interferer at the pins that costs it 1 dB (dBm)
+     - -19.0
+     - -20.2
+     - -18.9
+     - -16.8
+     - -17.0
+     - -16.7
+
+The 1 dB point lies on a straight line between the two levels around it,
+3 to 4 dB apart, and because the gain falls ever faster with level, the
+line reads the point low by a fraction of the step. The quadrature mode
+meets its own bound of -20 dBm with 4.8 dB to spare and each path at
+22.5 dB or more, so its Rf and swing are those of ``julquad``. The
+interferer of the radio's selectivity test reaches the mixer at about
+-20 dBm with an LNA gain of about 20 dB (design review finding R8), where
+``julquad`` at slow_cold loses 1 dB on the wanted tone and the
+quadrature mode less than 0.2 dB.
+
+.. figure:: datasheet/compression.png
+
+   Gain change of the single tone against its level at the pins, both
+   modes, with the 1 dB points marked.
+

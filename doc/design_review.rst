@@ -190,32 +190,39 @@ run that covers it. Serious findings carry an S.
        adjacent-channel interferer reaches the mixer near -20 dBm, yet no
        compression point is stated.
      - serious
-     - A compression bench at three corners outside CI, and a gain and swing
-       of the quadrature mode that keep its compression point at -20 dBm or
-       above.
-     - not built yet (pending list, key compression)
+     - ``make compression`` measures the single-tone 1 dB point at a 3 MHz
+       IF and the interferer level 3 MHz above a 1 MHz IF tone that costs it
+       1 dB, in both modes at three corners. The quadrature mode keeps its
+       Rf, because its 1 dB point lies above -20 dBm at every corner.
+     - ``make compression`` (run C2 of the verification runs), the
+       datasheet's compression table and curves
    * - R9
      - The first noise attempt and a crossing that tracks turn-on were left
        unused, so input_noise stays at 5.10 nV/rtHz at fast_hot.
      - moderate
-     - Keep the larger first-stage loads and let the LO crossing track the
-       switch turn-on in both modes. The quadrature mode's gates now ride
-       on a bias from a replica switch (failure note 9.3); julquad's LO is
-       unchanged.
-     - input_noise at every corner, not met yet (pending list)
+     - julquad's gates are AC-coupled from balanced buffers and return to a
+       replica switch's level, so the phases cross 66 to 125 mV above
+       turn-on at every corner (failure note 3.3). The first-stage loads are
+       80 um by 2 um, with drivers of the same length and bypass capacitors
+       across the sense resistors (notes 4.5 to 4.8).
+     - input_noise at every corner (met), lo_crossing_margin and lo_gate_max
+       at every corner and at the crossings, the loop and startup rows
    * - R10
      - The noise estimate counts one sideband per harmonic, as the
        quadrature receiver sees it, while julquad alone is a real path.
      - minor
-     - The datasheet gives both figures.
-     - not built yet (pending list, key noise_figures)
+     - The model prints the lone path's figure (noise_lone_path_nv) beside
+       the quadrature convention, and the datasheet gives both.
+     - the model bench at every corner, the datasheet's noise table
    * - R11
      - The drawn op-amp's input fingers are 15 um wide against the model's
        10 um, so the extracted view differs from the schematic by a model
        artefact.
      - moderate
-     - Draw every finger at 10 um or less when the op-amp is next drawn.
-     - not built yet (pending list, key opamp_fingers)
+     - Every MOS of the op-amp is drawn with fingers of at most 10 um, and
+       the schematic has the same fingers (failure note 7.4).
+     - the merged netlist's finger widths in the drawn-blocks table, the
+       tia_opamp configuration
    * - Q1
      - Rail-to-rail 25% pulses that never overlap at fast_hot leave every
        switch off for 15 to 20% of the period at slow_cold.
@@ -260,9 +267,12 @@ run that covers it. Serious findings carry an S.
        about as large as its own term, which a one-pair replica misses.
      - moderate
      - A replica of the quadrature RF side measures the matrix, and the held
-       benches and the model put it at the TIA inputs.
+       benches and the model put it at the TIA inputs, in the transfer and in
+       the op-amp's noise gain.
      - iq_tone against the three-phase gain times the held ratio at tt
-       (within 0.5 dB on both paths)
+       (within 0.5 dB on both paths), iq_model_gain_error and iq_input_noise
+       at every corner, the model's tests of a hand-computed cross
+       admittance
    * - R12
      - The model's image rejection over five seeds misses 30 dB at
        slow_cold (28.4 dB, seed 1), and the three attempts stayed on one
@@ -295,8 +305,10 @@ run that covers it. Serious findings carry an S.
        current times the held transimpedance, with no three-phase run; the
        conversion, model and loop benches fit the settling tail of shorter
        steps; the replicas run in decks of their own; the quadrature model
-       runs the RF side alone. Each change is recorded side by side with
-       the figures it replaced.
+       runs the RF side alone. The running-quad replica, the supply
+       bench's start and the current benches' settling were shortened once
+       more when the quadrature model joined CI. Each change is recorded
+       side by side with the figures it replaced.
      - the CPU time that ``.ci/run`` prints, and the side-by-side records
        of section 13 of the verification runs
    * - M1

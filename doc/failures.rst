@@ -59,7 +59,7 @@ README.
    Each buffer now drives its gates through 0.22 pF, and 6.9 kohm returns
    them to vlo, the level of a replica switch in the bias block whose
    source copies the vref leg. Balanced buffers cross at the gates' mean,
-   which is vlo, so the phases cross 66 to 127 mV above turn-on at the six
+   which is vlo, so the phases cross 66 to 125 mV above turn-on at the six
    corners of the LO bench and the running quad is 800 to 872 ohm at the
    three sign-off corners.
 
@@ -126,6 +126,42 @@ README.
    The CMFB mirror ratio moved with vdd because cmc swings from 0.45 to
    0.81 V over the corners. A cascode on the mirror brought the startup_cm
    figure to 7.1 mV at fast_hot.
+
+4.5 Longer loads against short drivers over-drove the second stage
+   The first-stage loads of 40 um by 2 um kept the tt operating point, but
+   they set the gate voltage of the drivers (30 um by 0.5 um), and a mirror
+   between two lengths does not track over corners. At fast_hot the drivers
+   took more current than the pull-ups could match, the CMFB left the TIA
+   inputs 50 mV under vref and the outputs at 0.52 V, and the model's iip3
+   fell to -10.04 dBm against the limit of -10. The startup bench read a
+   common-mode error of 25.3 mV. Loads of 44 and 48 um by 2 um had the same
+   fault (iip3 -7.10 and -4.28 dBm at fast_hot). The drivers now have the
+   loads' length.
+
+4.6 Larger loads behind the sense resistors cost the CMFB its margin
+   Loads of 80 um by 2 um put their gate capacitance behind the 10 kohm of
+   the two sense resistors, a pole near 16 MHz at the common-mode crossover,
+   and the CMFB margin fell to 45.3 deg at fast_hot. A MIM capacitor of
+   18 um by 18 um (about 0.5 pF) across each sense resistor lifts it to
+   58.3 deg with the old drivers.
+
+4.7 Drivers at W/L 30 lost output swing
+   Loads of 40 um by 2 um with drivers of 60 um by 2 um and the bypass
+   capacitors met both loop margins, but the model's iip3 at fast_hot was
+   -9.24 dBm with a TIA output intercept of 2.33 V, because the drivers need
+   more saturation voltage at the 0.55 V output common mode. The drivers
+   keep the old W/L of 60 (120 um by 2 um), and the loads are 80 um by 2 um
+   for the same current ratio of 1.5. With loads of 80 um and drivers of
+   60 um (ratio 0.75) the drivers took less than the pull-ups delivered, and
+   the startup error was 28.7 to 48.5 mV. Loads of 30 um by 2 um (drivers
+   45 um) and 40 um by 3 um (drivers 60 um) lowered the op-amp's gain at
+   1 MHz, and the TIA's input noise rose by 5% and 9%.
+
+4.8 Zero resistor for the longer drivers
+   With the new first stage, a 12 um zero resistor left a TIA margin of
+   42.0 deg at slow_cold, 9 um 58.6 deg and 7 um a CMFB margin of 60.6 deg
+   at fast_hot. 8 um gives 74.7, 67.7 and 64.6 deg at tt, slow_cold and
+   fast_hot, with the CMFB at 66.5, 71.5 and 62.1 deg.
 
 5. Benches
 ----------
@@ -207,6 +243,25 @@ README.
    time step too small, at tt in both modes. Each level is now a run of its
    own from the operating point, and the levels share the cores.
 
+5.11 A shorter LO record read the quadrature crossing high
+   To take CPU time out of CI, the quadrature LO bench was run with its
+   phases settled for 60 LO periods instead of 100. The crossing margin
+   then read 136.9, 192.5 and 137.6 mV at tt, slow_cold and fast_hot
+   against 135.5, 189.5 and 136.8 mV, because the gate bias was still
+   moving. A cheaper record that reads a margin high is not taken, and the
+   bench keeps 100 periods.
+
+5.12 A shorter quadrature replica moved the image rejection
+   The replica of the quadrature RF side was run with 10 ns of settling and
+   24 LO periods for each of its three readings, against 20 ns and 48. The
+   quadrature conversion's nominal image rejection then read 76.1, 64.5 and
+   89.4 dB at tt, slow_cold and fast_hot against 78.7, 70.6 and 90.3 dB,
+   outside the 0.3 dB that a cheaper record of a ratio of two paths may
+   move, though the gains moved by less than 0.01 dB. The replica keeps its
+   whole record. The replica of julquad's running quad resistance, whose
+   figures are gains, takes the shorter record (verification runs, section
+   13.3).
+
 6. In-band linearity
 --------------------
 
@@ -284,6 +339,16 @@ at the corner given, with tones at fLO + 1.5 MHz and fLO + 2.25 MHz (IM3 at
    from lo_n to in_p and in_n. The running offsets fell below 0.3 mV in
    both modes (section 12.7 of the verification runs).
 
+7.4 Op-amp fingers outside the model's range
+   The op-amp's input fingers were 15 um, its tail 11 um and its pull-ups
+   11.25 um, where the schematic had 5 um and the kit's models are stated
+   for at most 10 um. LVS compares total widths, so both views passed while
+   their currents differed by the model's finger artefact (note 7.1). Every
+   MOS of the op-amp is now drawn with fingers of at most 10 um, and the
+   schematic has the same fingers. A first redraw placed the zero resistors
+   so that the planted fault's 16 um Miller capacitors shorted their risers
+   to the drivers', and the resistors now sit right of the sense resistors.
+
 8. Input noise
 --------------
 
@@ -332,6 +397,15 @@ of the model kept. The whole estimate is the model's ``noise_nv``.
    the op-amp as drawn the estimate is 2.92, 2.89 and 3.16 nV/rtHz
    (``signoff sim signoff/julquad.toml model`` of commit 4979511). The row
    is met at every corner.
+
+8.6 Loads of 80 um by 2 um with the tracking crossing
+   With the op-amp of notes 4.5 to 4.8 the estimate is 2.69, 2.64 and
+   2.92 nV/rtHz at tt, slow_cold and fast_hot (the same bench, commit
+   5af8d14). The loads alone, with the old LO drive, gave 4.37 nV/rtHz at
+   fast_hot. At fast_hot the TIA's output noise at 1 MHz is then 52% from
+   the input pair, 23% from the running quad's resistance, 17% from the
+   loads and 4% from the sinks (.noise of a trial netlist with these loads
+   and the old LO drive).
 
 9. Quadrature LO
 ----------------
@@ -463,3 +537,11 @@ quadrature mode (``iq_model``) on the configured view, at the corner given.
    adds the tail of that geometric approach, and takes the movement from
    the step to the end of the record where it is larger. The RF steps start
    60 ns after the LO, and no seed of run Q8 reads more than 0.08 mV.
+
+9.10 The quadrature model's RF side with both TIAs
+   The first RF-side deck of the quadrature model, with the I quad held on,
+   ran both TIAs and took 102 s at tt. The Q quad is open while the I quad
+   conducts, so the Q inputs are now clamped at 0.3 V, which takes 83 s,
+   leaves a1 as it was and moves the RF side's intercept by 0.15 dB. Clamping both
+   pairs (53 s) was dropped, because without the TIA input capacitor a1's
+   phase moved by 2.7 deg and a3 by 25%.

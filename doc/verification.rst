@@ -38,6 +38,10 @@ The figures below come from these runs, all on 2026-12-25:
   the model bench on the extracted view at the three corners;
 - run MS1, ``signoff sim signoff/julquad.toml model --schematic`` of the
   same commit, the model fitted on the schematic view.
+- run J8, ``signoff run signoff/julquad.toml`` of commit 5d2b96b, the
+  sign-off of the skewed LO buffers and the first op-amp drawing, with
+  the quad's LO bars swapped between its rows, and run J8L, its leakage
+  bench again at commit a409db2 with the LO at the Cc nodes printed.
 
 The circuits and benches of commit 63f2388 differ from those of 046ed95
 only in the start of the three-phase record (150 ns there, 30 ns here),
@@ -220,7 +224,8 @@ The figures are from run E1, with the buffers and the quad extracted.
      - 1.72
 
 The large margin at fast_hot means a long overlap, which lowers the running
-quad's resistance (section 3) and costs conversion gain.
+quad's resistance (section 3) and costs conversion gain. These skewed buffers were replaced by balanced ones driving AC-coupled
+gates, whose crossing tracks the turn-on voltage (section 14.1).
 
 6. Drawn blocks
 ---------------
@@ -1071,9 +1076,9 @@ corner, with no run of its own: at most 0.295 mV (Q path, fast_hot) in run
 Q8, against 25 mV. Over the fifteen seeds of run QS2 it is at most
 10.26 mV (fast_hot, seed 5), with the TIAs' own offsets. The current benches print the offset at tt: -0.272 mV on Q and
 0.002 mV on I (iq_current, Q8), and -0.076 mV for julquad (current, run
-J8 of the datasheet). The leakage benches print the differential LO at the
+J8). The leakage benches print the differential LO at the
 Cc nodes: 24 uV at tt for this mode, and 11.8, 23.1 and 8.6 uV at tt,
-slow_cold and fast_hot for julquad (run J8L of the datasheet).
+slow_cold and fast_hot for julquad (run J8L).
 
 13. Cost of CI
 --------------
@@ -1082,14 +1087,16 @@ slow_cold and fast_hot for julquad (run J8L of the datasheet).
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``.ci/run`` prints the user and system time of all its children on its
-last lines. Run E7 took 94.4 CPU-minutes (93.4 user, 1.0 system), 5.6
-under the budget of 100, and 17.6 minutes (1054 s) of wall time on 8
-cores, with the Python environment, the layouts and their extraction
-included. The last runs of run QS2 shared two of the cores for its first
-twelve minutes. Before the changes below CI needed about 190 CPU-minutes
-(design review finding R14), and run E6 took 30.2 minutes of wall time.
-``make cost``, which CI calls, sums each bench's runs from
-the configurations' folders; the largest shares of E7 are these.
+last lines. Run E11, ``.ci/run`` on a clean clone of commit acc596e with an
+empty HOME on an otherwise idle machine, took 96.3 CPU-minutes (95.3 user, 1.0 system) and
+18.9 minutes of wall time on 8 cores, with the Python environment, the
+layouts and their extraction included, against the budget of 100. Run E7
+took 94.4 CPU-minutes before the model of the quadrature mode and the new
+op-amp, which took run E9 to 102.9, and the shorter records of section
+13.3 brought it back. Run E10, of the same commit as E11, took 100.5
+CPU-minutes while three level runs of ``make compression`` shared the
+cores. ``make cost``, which CI calls, sums each bench's runs from the
+configurations' folders; the largest shares of E11 are these.
 
 .. list-table::
    :header-rows: 1
@@ -1104,65 +1111,67 @@ the configurations' folders; the largest shares of E7 are these.
    * - julquad_iq
      - iq_conversion
      - 3
-     - 1675
-     - 638
-     - 23.6%
+     - 1991
+     - 761
+     - 29.2%
      - CPU
    * - julquad
      - supply
      - 15
-     - 1159
-     - 96
-     - 16.3%
+     - 710
+     - 55
+     - 10.4%
      - wall
    * - julquad_iq
      - iq_model
      - 15
-     - 580
-     - 45
-     - 8.2%
+     - 614
+     - 50
+     - 9.0%
      - CPU
    * - julquad_iq
      - iq_tone
      - 1
-     - 561
-     - 561
-     - 7.9%
+     - 554
+     - 554
+     - 8.1%
      - wall
    * - julquad, tail mirror fault
      - model
      - 3
-     - 449
-     - 152
-     - 6.3%
+     - 405
+     - 140
+     - 5.9%
      - CPU
    * - julquad
      - model
      - 3
-     - 407
-     - 146
-     - 5.7%
+     - 404
+     - 140
+     - 5.9%
      - CPU
    * - julquad_iq
      - quarter_crossing
      - 3
-     - 319
-     - 110
-     - 4.5%
+     - 302
+     - 102
+     - 4.4%
      - wall
    * - julquad
      - tone
      - 1
-     - 315
-     - 315
-     - 4.4%
+     - 292
+     - 292
+     - 4.3%
      - wall
+
+The 27 benches and fault runs sum to 6831 s.
 
 The seconds are the summed ngspice CPU of a command bench's runs, where
 its runs record it, and otherwise each run's wall time from its command
-line to its last file, while the configurations share the cores. The 27
-benches and fault runs sum to 7095 s. The quadrature three-phase is the
-largest share, since its record stayed whole (section 13.2).
+line to its last file, while the configurations share the cores. The
+quadrature three-phase is the largest share, since its record stays whole
+(section 13.2).
 
 13.2 Records side by side
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1363,3 +1372,385 @@ QM5), in dB:
 
 Every seed stays within 0.21 dB, and the nominal stays above 83 dB at every
 corner.
+
+13.3 Shorter replica and starts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model of the quadrature mode and the new op-amp took CI to 102.9
+CPU-minutes in run E9. The replica of julquad's running quad now settles
+for 10 ns and averages 24 LO periods instead of 20 ns and 48, the supply
+bench's running transient starts its first window after 10 ns instead of
+20 ns, and the two current benches settle for 50 ns instead of 100 ns. Run
+B2 ran the changed benches of commit acc596e on the circuits of E9 (the
+replica alone at every corner, then with the shorter start at every seed),
+and the table gives the largest differences against E9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Runs compared
+     - Largest difference
+   * - Running quad resistance (ohm)
+     - 3 corners
+     - +4.9 at slow_cold (804.7 against 799.8)
+   * - IF response, 3 MHz against 1 MHz (dB)
+     - 3 corners
+     - +0.002
+   * - Conversion gain at 3 MHz (dB)
+     - 3 corners
+     - +0.002
+   * - Supply rejection at 1 MHz (dB)
+     - 15 seeds
+     - +0.098 (slow_cold, seed 3)
+   * - Supply current, julquad (mA)
+     - tt
+     - +0.0001
+   * - Supply current, julquad_iq (mA)
+     - tt
+     - +0.0008
+   * - Running offset, julquad and julquad_iq (mV)
+     - tt
+     - +0.008
+
+The quadrature replica and the quadrature LO bench keep their records,
+because their shorter forms moved the image rejection and read the crossing
+margin high (failure notes 5.11 and 5.12). The LO leakage benches were run
+from 20 ns instead of 40 ns too, and read 0.3 to 0.9 dB more leakage, so
+they keep their start as well.
+
+14. Margins of both modes
+-------------------------
+
+The runs of this section are these:
+
+- run E9, ``.ci/run`` on a clean clone of commit 3577507 with an empty
+  HOME, which ended in SIGNOFF PASS for both modes and the four drawn
+  blocks;
+- runs E10 and E11, the same on clean clones of commit acc596e, whose
+  benches take the shorter records of section 13.3. Both ended in SIGNOFF
+  PASS and repeated every figure of E9 that this section gives;
+- run X2, ``signoff sim signoff/crossings/crossings.toml lo_crossing`` of
+  the same commit, at the three sign-off corners and the three crossings;
+- run L2, ``signoff sim signoff/julquad.toml lo_crossing --corner slow_cold
+  --at vdd=1.32`` of commit 4979511, the LO drive at ss, 1.32 V and -10 C;
+- run M2, ``signoff sim signoff/julquad.toml model`` of commit 5af8d14 at
+  the three corners, whose circuits are those of E9;
+- run C2, the four benches of ``make compression`` of commit 3577507,
+  started side by side;
+- run X3, ``make crossings`` of commit acc596e, each block's shortest
+  bench of both modes at the three sign-off corners and the three
+  crossings.
+
+14.1 LO drive that tracks turn-on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each LO buffer drives its two switch gates through 0.22 pF, and 6.9 kohm
+returns them to vlo, which a replica switch in the bias block sets above
+the switch turn-on voltage. The replica's source follows a copy of the vref
+leg, as the quad's sources follow the TIA inputs. The buffers have equal
+rise and fall, so the phases cross near the gates' mean, vlo. The LO bench
+ties the quad and its turn-on replica to the bias block's vref (failure
+note 3.8) and prints the crossing, the gates' range and the LO current.
+The table gives run X2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Turn-on (mV)
+     - vref (mV)
+     - vlo (mV)
+     - Margin (mV)
+     - Skew (mV)
+     - Gate top (mV)
+     - Gate bottom (mV)
+     - LO current (mA)
+   * - tt
+     - 779.0
+     - 299.9
+     - 875.6
+     - 92.4
+     - 1.0
+     - 1298.4
+     - 462.8
+     - 1.00
+   * - slow_cold
+     - 883.3
+     - 324.5
+     - 953.6
+     - 66.0
+     - 1.2
+     - 1357.7
+     - 569.8
+     - 0.90
+   * - fast_hot
+     - 665.3
+     - 275.1
+     - 773.2
+     - 125.1
+     - 20.8
+     - 1212.3
+     - 323.4
+     - 1.10
+   * - fast_low
+     - 662.2
+     - 272.4
+     - 767.1
+     - 116.1
+     - 14.0
+     - 1126.7
+     - 403.1
+     - 0.90
+   * - ss_bcs
+     - 819.1
+     - 266.3
+     - 905.3
+     - 80.5
+     - -0.4
+     - 1283.8
+     - 545.3
+     - 0.87
+   * - ff_wcs
+     - 728.6
+     - 331.8
+     - 829.5
+     - 112.6
+     - 14.9
+     - 1214.0
+     - 444.3
+     - 0.93
+
+The margin spans 66.0 to 125.1 mV over the six corners, where the skewed
+buffers of run E1 gave 89.7 to 452 mV at the three sign-off corners (section
+5). Most of the excess at the fast corners is the buffers' own skew of 14
+to 21 mV. The gate top is highest where vlo is, at ss, 1.32 V and -10 C:
+1460.5 mV in run L2, with a margin of 90.7 mV, against the 1.5 V that the
+kit's models allow between any two terminals (failure note 3.9). With the
+LO held, the held benches set the zero-volt sources in the gate returns
+(vhold_d, vhold_x) so that the on phase's gates sit at vdd and the off
+phase's at vss, as with the rail-to-rail buffers, and each fails its run
+when a gate is off its rail.
+
+The shorter overlap raised the running quad's resistance at fast_hot from
+360 to 872 ohm, and at tt from 568 to 855 ohm (model bench, runs E3 and
+E9). With the op-amp of section 14.2 as well, the conversion gain rose by
+0.7 dB at tt and 1.5 dB at fast_hot, and the LO buffers draw 1.00 mA at
+tt against 1.53 mA before.
+
+14.2 Op-amp first stage
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first-stage loads are 80 um by 2 um, with drivers of 120 um by 2 um,
+so the loads mirror into the drivers at one length over the corners
+(failure notes 4.5 to 4.8). A 0.5 pF MIM capacitor across each sense
+resistor keeps the load gates' pole above the common-mode crossover, and
+the zero resistor is 8 um long. Every finger is at most 10 um wide in the
+schematic and the drawing alike (failure note 7.4). The table gives run E9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - TIA loop phase margin, julquad (deg)
+     - 74.5
+     - 67.0
+     - 64.5
+   * - CMFB loop phase margin, julquad (deg)
+     - 66.5
+     - 71.5
+     - 62.1
+   * - TIA loop phase margin, both TIAs of julquad_iq (deg)
+     - 83.1
+     - 70.4
+     - 81.9
+   * - CMFB loop phase margin, both TIAs of julquad_iq (deg)
+     - 84.9
+     - 89.4
+     - 80.5
+   * - Start-up error of the input common mode (mV)
+     - 0.87
+     - 7.89
+     - 5.44
+   * - TIA's worst output intercept (V)
+     - 14.2
+     - 10.1
+     - 12.7
+   * - In-band IIP3, model (dBm)
+     - 4.14
+     - -0.31
+     - 3.97
+   * - Op-amp's open-loop DC gain with its load (dB)
+     - 52.2
+     - 52.8
+     - 50.8
+
+Both loop margins stay above their rows with at least 9.5 deg to spare,
+and the input common mode stays within its range of 0.2 to 0.4 V in every
+bench that prints it. The TIA's output intercept rose from 9.4, 9.0 and
+5.0 V (run E3) with the longer loads, and the model's intercept with it.
+
+14.3 Input noise
+~~~~~~~~~~~~~~~~
+
+The model of run E9 gives 2.69, 2.64 and 2.92 nV/rtHz at tt, slow_cold and
+fast_hot, where run J8 gave 3.55, 2.92 and 5.10 nV/rtHz, so the stretch row
+is met at every corner. The tracking crossing alone gave 3.16 nV/rtHz at
+fast_hot with the old loads, and the loads alone 4.37 nV/rtHz with the old
+crossing (failure notes 8.5 and 8.6). The row counts one sideband at each
+LO harmonic, as the quadrature receiver does. Read as a lone real path,
+which folds both sidebands, julquad gives 3.26, 3.14 and 3.54 nV/rtHz.
+
+14.4 Model of the quadrature mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The conversion bench of the quadrature mode fits the model of the mode from
+three short block decks and compares it with the three-phase record that
+it simulates anyway, so the comparison costs no second long transient.
+
+- The switching function of each phase comes from the four gate waveforms
+  of the three-phase record, read through one switch's conductance sweep
+  (``benches/model_iq/switch.inc``). While every switch is off, the Cc
+  nodes hold the current, and the phase that turns on next takes it, so
+  each path's window runs from the end of the previous phase to its own
+  end.
+- a1 and a3 come from the RF side with ph0 held at the pulses' peak, the
+  other gates at the level between pulses, and the Q inputs clamped
+  (``rf_held.inc``, failure note 9.10).
+- The TIA pair runs with the running 2x2 admittance at its inputs
+  (``tia.inc``) for its transfer, its third-order term from two-tone
+  transients and its .noise. Each own term of the admittance is a noisy
+  resistor of 1/y, the switched Cc nodes' kT/C noise, and each cross term
+  a noiseless transconductance.
+
+The table gives the model's figures of run E9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Conversion factor abs(c1)/2 of each path (sqrt(2)/pi = 0.450)
+     - 0.4502
+     - 0.4502
+     - 0.4502
+   * - Folding weights at 3 fLO - fIF and 5 fLO + fIF
+     - 0.111, 0.040
+     - 0.111, 0.040
+     - 0.111, 0.040
+   * - abs(a1) with ph0 held (mS)
+     - 6.21
+     - 6.06
+     - 6.12
+   * - RF side's own intercept (dBm)
+     - 18.1
+     - 16.8
+     - 18.9
+   * - abs(Z) of the I TIA at 3 MHz (kohm)
+     - 5.06
+     - 5.45
+     - 4.63
+   * - Op-amp noise gain with the running admittance
+     - 5.60
+     - 5.71
+     - 5.20
+   * - Gain of the I path, model and transistors (dB)
+     - 23.46, 23.38
+     - 23.86, 23.44
+     - 22.56, 22.56
+   * - In-band IIP3 of the I and Q paths (dBm)
+     - 6.52, 6.52
+     - 3.85, 3.85
+     - 6.56, 6.56
+   * - Input noise at 1 MHz, complex output, RF side and TIAs (nV/rtHz)
+     - 2.45 (1.87, 1.58)
+     - 2.29 (1.75, 1.47)
+     - 2.68 (2.03, 1.75)
+
+The model reads 0.43 dB high at slow_cold, where no switch is on for 22%
+of the period, because it hands the charge of the gap to the next phase
+without loss. For the same reason its folding weights are those of ideal
+25% windows, which errs toward more folded noise. The TIA noise of I + jQ
+is the mean of the two paths' .noise, without their correlation through the
+cross admittance, a few percent at 1 MHz. No row asks the model to change
+the quadrature mode's Rf or swing.
+
+14.5 Compression
+~~~~~~~~~~~~~~~~
+
+``make compression`` runs four command benches, each at the three corners
+(``julquad/compression.py``). The single-tone bench steps a tone at
+fLO + 3 MHz through six levels from -40 dBm, and the desensitisation bench
+steps an interferer at fLO + 4 MHz through five levels beside a -45 dBm
+tone at fLO + 1 MHz. Each level is a whole-mixer transient of its own, the
+first 150 ns for the start and then one period of the wanted IF (333 ns
+or 1 us), a whole number of periods of every tone, so the pins and each IF
+output are read by a fit over whole periods. The levels bracket each
+mode's 1 dB point at tt, and a corner whose gain never falls 1 dB fails
+instead of reading short. Its tests cover a record of known gains, a
+single tone read as its own wanted tone, the lower of two outputs in both
+orders, a window off whole periods and a missing, short or garbled record.
+
+Run C2 gave the figures of section 10 of the datasheet. The single-tone
+1 dB point is -16.9, -18.6 and -16.6 dBm for julquad and -14.6, -15.2 and
+-14.3 dBm for each path of julquad_iq at tt, slow_cold and fast_hot, so the
+quadrature mode meets its bound of -20 dBm with its present Rf and each
+path at 22.5 dB or more. The interferer that costs the 1 MHz tone 1 dB lies
+1.6 to 2.4 dB under the single-tone point in both modes. C2 took
+12.8 CPU-hours over 66 level runs, and 1 hour 45 minutes of wall time on 8
+cores that it shared with other runs, which inflates both. A level at
+-10 dBm in the quadrature mode took up to an hour of CPU alone, because the
+simulator's step shrinks as the outputs clip.
+
+14.6 Crossings
+~~~~~~~~~~~~~~
+
+Run X3 met every row of the short benches at the three crossings as well
+as at the sign-off corners. The table gives the worst of the six corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst of six corners
+     - Corner
+   * - LO crossing above switch turn-on (mV)
+     - 66.0
+     - slow_cold
+   * - Highest switch gate voltage (mV)
+     - 1357.7
+     - slow_cold
+   * - IF response, 3 MHz against 1 MHz (dB)
+     - -0.64
+     - ff_wcs
+   * - Differential IF offset, worst seed (mV)
+     - 4.32
+     - slow_cold
+   * - TIA loop phase margin (deg)
+     - 64.2
+     - fast_low
+   * - CMFB loop phase margin (deg)
+     - 61.2
+     - ss_bcs
+   * - Start-up, input common mode against vref (mV)
+     - 7.89
+     - slow_cold
+   * - Quadrature phases crossing under turn-on (mV)
+     - 135.5
+     - tt
+   * - Quadrature offset, LO held, worst seed (mV)
+     - 5.95
+     - slow_cold
+   * - Quadrature TIA and CMFB margins (deg)
+     - 70.4, 78.0
+     - slow_cold, ss_bcs
+
+The TIA input common mode lies between 0.26 V (ss_bcs) and 0.33 V (ff_wcs)
+in the loop bench at the crossings, inside its range of 0.2 to 0.4 V, and
+the outputs between 0.51 and 0.66 V.
+
