@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from julquad.bench import say
+from julquad.bench import say, whole_periods
 from julquad.model_bench import Corner, simulate
 from julquad.records import RecordError, dbm_into, phasor, read_wrdata
 
@@ -63,14 +63,6 @@ def source_amplitude(dbm):
     return math.sqrt(2.0 * SOURCE_OHMS * 1e-3 * 10.0 ** (dbm / 10.0)) / PIN_TO_SOURCE
 
 
-def periods_in(window, frequency):
-    """Whole periods of a tone in the window."""
-    periods = window * frequency
-    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6 * periods:
-        raise RecordError(f"the window holds {periods:.6g} periods of {frequency:g} Hz")
-    return int(round(periods))
-
-
 def read_level(path, test, start=START, f_lo=F_LO):
     """Stepped tone's pin level and the wanted tone's gain to each IF output."""
     record = read_wrdata(path, columns=("rf_diff",))
@@ -83,7 +75,7 @@ def read_level(path, test, start=START, f_lo=F_LO):
 
     def amplitude(column, frequency):
         return abs(phasor(time, record[column], frequency, start,
-                          periods_in(test.window, frequency)))
+                          whole_periods(test.window, frequency)))
 
     stepped = amplitude("rf_diff", f_lo + test.stepped_if)
     wanted = amplitude("rf_diff", f_lo + test.wanted_if)

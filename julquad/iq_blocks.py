@@ -93,16 +93,7 @@ def read_rf_held(folder):
     if a3 == 0:
         raise RecordError("a3 is zero, so the RF side has no intercept")
 
-    spectrum = rf_side.read_sweep(folder / "rf_side_noise.dat", ["density"])
-    noise = {}
-    for harmonic in iq_gain.HARMONICS:
-        match = np.flatnonzero(np.abs(spectrum["frequency"] / (harmonic * f_lo) - 1) < 1e-6)
-        if match.size != 1:
-            raise RecordError(f"rf_side_noise.dat has no single point at {harmonic} fLO")
-        density = spectrum["density"][match[0]]
-        if density <= 0:
-            raise RecordError(f"noise density at {harmonic} fLO is not positive")
-        noise[harmonic] = float(density) / 4.0
+    noise = rf_side.harmonic_noise(folder / "rf_side_noise.dat", f_lo, iq_gain.HARMONICS)
 
     return HeldRf(a1, a3, residual, math.sqrt(4.0 / 3.0 * abs(a1 / a3)), noise)
 

@@ -113,6 +113,21 @@ def settled(early, late, top):
                           " between windows")
 
 
+def harmonic_noise(path, f_lo, harmonics=HARMONICS):
+    """Noise density of i_d at each LO harmonic, a quarter of that of i_p - i_n."""
+    spectrum = read_sweep(path, ["density"])
+    noise = {}
+    for harmonic in harmonics:
+        match = np.flatnonzero(np.abs(spectrum["frequency"] / (harmonic * f_lo) - 1) < 1e-6)
+        if match.size != 1:
+            raise RecordError(f"{Path(path).name} has no single point at {harmonic} fLO")
+        density = spectrum["density"][match[0]]
+        if density <= 0:
+            raise RecordError(f"noise density at {harmonic} fLO is not positive")
+        noise[harmonic] = float(density) / 4.0
+    return noise
+
+
 def fit(folder):
     """Fit the records of an rf_side run folder."""
     folder = Path(folder)
@@ -147,17 +162,7 @@ def fit(folder):
     if transimpedance[0].real <= 0:
         raise RecordError("the transimpedance is not positive at the lowest frequency")
 
-    # noise of i_d, a quarter of that of i_p - i_n
-    spectrum = read_sweep(folder / "rf_side_noise.dat", ["density"])
-    noise = {}
-    for harmonic in HARMONICS:
-        match = np.flatnonzero(np.abs(spectrum["frequency"] / (harmonic * f_lo) - 1) < 1e-6)
-        if match.size != 1:
-            raise RecordError(f"rf_side_noise.dat has no single point at {harmonic} fLO")
-        density = spectrum["density"][match[0]]
-        if density <= 0:
-            raise RecordError(f"noise density at {harmonic} fLO is not positive")
-        noise[harmonic] = float(density) / 4.0
+    noise = harmonic_noise(folder / "rf_side_noise.dat", f_lo)
 
     return RfSide(a1=a1, a3=a3, amplitudes=amplitudes, currents=currents, residual=residual,
                   intercept_v=intercept_v, frequency=sweep["frequency"],
