@@ -1095,7 +1095,11 @@ took 94.4 CPU-minutes before the model of the quadrature mode and the new
 op-amp, which took run E9 to 102.9, and the shorter records of section
 13.3 brought it back. Run E10, of the same commit as E11, took 100.5
 CPU-minutes while three level runs of ``make compression`` shared the
-cores. ``make cost``, which CI calls, sums each bench's runs from the
+cores. Run E12, the same on commit b5d6b08, whose Python only shares the
+readers of the RF side's noise and of whole periods between modules, gave
+every figure of E11 and printed 100.5 CPU-minutes in 18.9 minutes on the
+same idle machine. Runs of the same work thus spread by about 4%, and the
+budget of 100 is met by E11 but not by E12, so CI needs a further saving. ``make cost``, which CI calls, sums each bench's runs from the
 configurations' folders; the largest shares of E11 are these.
 
 .. list-table::

@@ -45,7 +45,7 @@ Every row is met, the input noise included. The noise row follows the quadrature
 
 The in-band 1 dB compression point of a single tone at a 3 MHz IF is -16.9, -18.6 and -16.6 dBm at tt, slow_cold and fast_hot (run C2, `make compression`), and an interferer 3 MHz above a small 1 MHz IF tone costs that tone 1 dB at -19.0, -20.2 and -18.9 dBm. An LNA of about 20 dB brings the interferer of the radio's selectivity test to the mixer at about -20 dBm, where `julquad` loses 1 dB at slow_cold and the quadrature mode of section 7 less than 0.2 dB. The whole-mixer two-tone of `make two-tone` (run T1 of the verification runs, on the design of commit 63f2388, before the LO drive and the op-amp's first stage changed) gave a worst intercept of -4.11 dBm at fast_hot, within 1.35 dB of that design's model at tt and fast_hot.
 
-Run E10 ended in SIGNOFF PASS for `julquad`, `julquad_iq` and the four drawn blocks. `signoff/pending`, which CI prints, holds one item: the quadrature mode's pulse generator and bias block are schematics, to be drawn with the transconductor and the assembled mixers. Run E11, the same on a clean clone of commit acc596e on an otherwise idle machine, took 18.9 minutes of wall time on 8 cores and 96.3 CPU-minutes, against a budget of 100; section 13 of `doc/verification.rst` gives the largest shares.
+Run E10 ended in SIGNOFF PASS for `julquad`, `julquad_iq` and the four drawn blocks. `signoff/pending`, which CI prints, holds one item: the quadrature mode's pulse generator and bias block are schematics, to be drawn with the transconductor and the assembled mixers. Run E11, the same on a clean clone of commit acc596e on an otherwise idle machine, took 18.9 minutes of wall time on 8 cores and 96.3 CPU-minutes, against a budget of 100. Run E12, the same on commit b5d6b08, whose Python only shares two readers between modules, gave every figure of E11 and printed 100.5 CPU-minutes in 18.9 minutes on the same idle machine, so the spread between runs of about 4% leaves the budget with no margin. Section 13 of `doc/verification.rst` gives the largest shares.
 
 The documents under `doc/` hold the datasheet, the design review's findings, the design failures met and the verification runs.
 
