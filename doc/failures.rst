@@ -95,14 +95,14 @@ README.
    bench now ties the quad and its turn-on replica to the bias block's
    vref.
 
-3.9 Gate top within 3 mV of the kit's limit
+3.9 Gate top within 3 mV of the project's bound
    With 0.3 pF of coupling the gates swung 0.78 of vdd, and at ss, 1.32 V
-   and -10 C, where vlo is highest, the gate top reached 1497 mV against the
-   1.5 V that the kit's models allow between any two terminals. The
-   coupling is now 0.22 pF, with 6.9 kohm instead of 5.3 kohm to keep the
-   return's time constant, and the same case reads 1461 mV. The crossing
-   margins moved by less than 3 mV and the model's gain by less than
-   0.01 dB.
+   and -10 C, where vlo is highest, the gate top reached 1497 mV against
+   the project's own bound of 1.5 V, under the 1.6 V at which the kit's LV
+   MOS models flag a terminal pair. The coupling is now 0.22 pF, with
+   6.9 kohm instead of 5.3 kohm to keep the return's time constant, and the
+   same case reads 1461 mV. The crossing margins moved by less than 3 mV
+   and the model's gain by less than 0.01 dB.
 
 4. TIA op-amp and CMFB
 ----------------------

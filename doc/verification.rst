@@ -735,11 +735,12 @@ the same at the three corners.
 
 Without mismatch ph0 and ph270 are 0.2 to 0.4 ps wider than ph90 and
 ph180, since the quad's lo_n bar carries 1.7 fF more load than its lo_p
-bar. The highest gate voltage, 1.401 V, stays under the 1.5 V that
-the kit's models allow between any two terminals. The NAND2's pulse starts
-through its NMOS stack and one inverter, so it is 12 ps wider at
-slow_cold than the NOR2's of run E6, and the gap there falls from 33.4% to
-22.2%. The LO takes 2.22 mA at tt against 2.81 mA before.
+bar. The highest gate voltage of these six corners is 1.401 V. At ss,
+1.32 V and -10 C, which the table does not hold, the gates rise above
+1.5 V, under the 1.6 V at which the kit's LV MOS models flag a terminal
+pair. The NAND2's pulse starts through its NMOS stack and one inverter, so
+it is 12 ps wider at slow_cold than the NOR2's of run E6, and the gap there
+falls from 33.4% to 22.2%. The LO takes 2.22 mA at tt against 2.81 mA before.
 
 12.2 Running admittance and held IF ratios
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1529,12 +1530,13 @@ The margin spans 66.0 to 125.1 mV over the six corners, where the skewed
 buffers of run E1 gave 89.7 to 452 mV at the three sign-off corners (section
 5). Most of the excess at the fast corners is the buffers' own skew of 14
 to 21 mV. The gate top is highest where vlo is, at ss, 1.32 V and -10 C:
-1460.5 mV in run L2, with a margin of 90.7 mV, against the 1.5 V that the
-kit's models allow between any two terminals (failure note 3.9). With the
-LO held, the held benches set the zero-volt sources in the gate returns
-(vhold_d, vhold_x) so that the on phase's gates sit at vdd and the off
-phase's at vss, as with the rail-to-rail buffers, and each fails its run
-when a gate is off its rail.
+1460.5 mV in run L2, where the crossing margin is 90.7 mV. The gate top's
+bound, 1.5 V, is the project's own, under the 1.6 V at which the kit's LV
+MOS models flag a terminal pair (failure note 3.9). With the LO held, the
+held benches set the zero-volt sources in the gate returns (vhold_d,
+vhold_x) so that the on phase's gates sit at vdd and the off phase's at
+vss, as with the rail-to-rail buffers, and each fails its run when a gate
+is off its rail.
 
 The shorter overlap raised the running quad's resistance at fast_hot from
 360 to 872 ohm, and at tt from 568 to 855 ohm (model bench, runs E3 and

@@ -15,7 +15,7 @@ xlobn   lo_n drive_d vdd vss                                lo_buffer
 
 * Each buffer drives its two switch gates through 0.22 pF, so the gates
 * swing about 0.7 of vdd. A larger capacitor took the gate top of ss at
-* 1.32 V and -10 C to within 3 mV of the kit's 1.5 V limit. The bottom
+* 1.32 V and -10 C to within 3 mV of the project's 1.5 V bound. The bottom
 * plates sit on the buffer side.
 xcgd    lo_d drive_d  cap_cmim w=12u l=12u m=1
 xcgx    lo_x drive_x  cap_cmim w=12u l=12u m=1

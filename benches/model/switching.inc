@@ -60,8 +60,8 @@ set numdgt=12
 save v(xrf.lo_d) v(xrf.lo_x) i(vvgp) i(vvgn) i(vswsource)
 
 * Switch conductance against gate voltage. The AC-coupled gates swing about
-* vlo and rise above vdd, so the sweep runs to 1.5 V, the highest voltage
-* the kit allows across the gate.
+* vlo and rise above vdd, so the sweep runs to 1.5 V, the project's own
+* bound on the gate top.
 dc vswgate 0 1.5 2m
 let switch_conductance = i(vswsource)/sw_vds
 wrdata switching_sweep.dat switch_conductance
